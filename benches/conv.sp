@@ -1,0 +1,73 @@
+TAC full conversions, range 1 then range 0
+.include ../spice/tac_channel.spice
+
+* Four phases a range, (k + 0.5) T/16 after a clock edge for k = 0, 5, 10, 15.
+* Each conversion gets a slot of 128 t/T + 60 cycles, so the control is armed
+* a few tens of cycles before the next trigger at every corner. The first
+* range-0 trigger follows the control's range settle.
+.param period_slow=25n
+.param period_fast=6.25n
+.param first_slow={10*period_slow}
+.param switch_time={first_slow + 1018*period_slow + 17n}
+.param first_fast={switch_time - 17n + 140*period_fast}
+.param stop_time={first_fast + 1018*period_fast}
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ib vdd ibias 8u
+
+* two clocks, switched while both are low
+Vslow slow 0 pulse(0 {vdd} 0 100p 100p {period_slow/2 - 100p} {period_slow})
+Vfast fast 0 pulse(0 {vdd} 0 100p 100p {period_fast/2 - 100p} {period_fast})
+Bclk clk_src 0 v = time < {switch_time} ? v(slow) : v(fast)
+Rclk clk_src clk 1k
+
+* triggers
+Vtrig trig_src 0 pwl(
++ {first_slow + 0*period_slow + 0.5*period_slow/16} 0 {first_slow + 0*period_slow + 0.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 0*period_slow + 0.5*period_slow/16 + 3n} {vdd} {first_slow + 0*period_slow + 0.5*period_slow/16 + 3.1n} 0
++ {first_slow + 312*period_slow + 5.5*period_slow/16} 0 {first_slow + 312*period_slow + 5.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 312*period_slow + 5.5*period_slow/16 + 3n} {vdd} {first_slow + 312*period_slow + 5.5*period_slow/16 + 3.1n} 0
++ {first_slow + 584*period_slow + 10.5*period_slow/16} 0 {first_slow + 584*period_slow + 10.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 584*period_slow + 10.5*period_slow/16 + 3n} {vdd} {first_slow + 584*period_slow + 10.5*period_slow/16 + 3.1n} 0
++ {first_slow + 816*period_slow + 15.5*period_slow/16} 0 {first_slow + 816*period_slow + 15.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 816*period_slow + 15.5*period_slow/16 + 3n} {vdd} {first_slow + 816*period_slow + 15.5*period_slow/16 + 3.1n} 0
++ {first_fast + 0*period_fast + 0.5*period_fast/16} 0 {first_fast + 0*period_fast + 0.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 0*period_fast + 0.5*period_fast/16 + 3n} {vdd} {first_fast + 0*period_fast + 0.5*period_fast/16 + 3.1n} 0
++ {first_fast + 312*period_fast + 5.5*period_fast/16} 0 {first_fast + 312*period_fast + 5.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 312*period_fast + 5.5*period_fast/16 + 3n} {vdd} {first_fast + 312*period_fast + 5.5*period_fast/16 + 3.1n} 0
++ {first_fast + 584*period_fast + 10.5*period_fast/16} 0 {first_fast + 584*period_fast + 10.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 584*period_fast + 10.5*period_fast/16 + 3n} {vdd} {first_fast + 584*period_fast + 10.5*period_fast/16 + 3.1n} 0
++ {first_fast + 816*period_fast + 15.5*period_fast/16} 0 {first_fast + 816*period_fast + 15.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 816*period_fast + 15.5*period_fast/16 + 3n} {vdd} {first_fast + 816*period_fast + 15.5*period_fast/16 + 3.1n} 0)
+Rtrig trig_src trig 1k
+
+* range 1 first, then range 0 at the clock switch
+Vrng rng_src 0 pwl(0 {vdd} {switch_time} {vdd} {switch_time + 100p} 0)
+Rrng rng_src rng 1k
+Vrst rst_src 0 pwl(0 0 {1.5*period_slow} 0 {1.5*period_slow + 100p} {vdd})
+Rrst rst_src rst_n 1k
+
+Xdut vdd 0 ibias clk trig rng rst_n code0 code1 code2 code3 code4 code5 code6 code7 valid tac_channel
+
+* pin loads
+Cl0 code0 0 10f
+Cl1 code1 0 10f
+Cl2 code2 0 10f
+Cl3 code3 0 10f
+Cl4 code4 0 10f
+Cl5 code5 0 10f
+Cl6 code6 0 10f
+Cl7 code7 0 10f
+Clv valid 0 10f
+
+.save v(trig) v(clk) v(valid) v(rng) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+.tran 0.5n {stop_time}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata conv.dat trig clk valid rng code0 code1 code2 code3 code4 code5 code6 code7
+.endc
+.end

@@ -1,0 +1,47 @@
+TAC end-of-charge voltage over 16 trigger phases
+.include ../spice/tac_channel.spice
+
+.param range_select=0
+.param phase_index=0
+.param period={range_select > 0.5 ? 25n : 6.25n}
+.param trigger_time={12*period + (phase_index + 0.5)*period/16 + 50p}
+.csparam stop_time={19.5*period}
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ib vdd ibias 8u
+
+* clock, trigger, range and reset through their source resistances
+Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
+Rclk clk_src clk 1k
+Vtrig trig_src 0 pulse(0 {vdd} {trigger_time} 100p 100p 3n 1)
+Rtrig trig_src trig 1k
+Vrng rng_src 0 {range_select*vdd}
+Rrng rng_src rng 1k
+Vrst rst_src 0 pwl(0 0 {1.5*period} 0 {1.5*period + 100p} {vdd})
+Rrst rst_src rst_n 1k
+
+Xdut vdd 0 ibias clk trig rng rst_n code0 code1 code2 code3 code4 code5 code6 code7 valid tac_channel
+
+.save v(trig) v(clk) v(xdut.cap) v(xdut.rep)
+
+.control
+set wr_singlescale
+set wr_vecnames
+let phase = 0
+while phase < 16
+  alterparam phase_index = $&phase
+  reset
+  tran 0.5n $&stop_time
+  let cap = v(xdut.cap)
+  let rep = v(xdut.rep)
+  if phase < 10
+    wrdata inl_0{$&phase}.dat trig clk cap rep
+  else
+    wrdata inl_{$&phase}.dat trig clk cap rep
+  end
+  destroy all
+  let phase = phase + 1
+end
+.endc
+.end

@@ -1,0 +1,55 @@
+TAC steering pair, source step and end-of-charge crossing
+* The window's outputs are stood in for by kit inverters, as its flip-flop
+* outputs would drive the pair. Currents are read from the devices.
+
+.param charge_time=6.25n
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Ib vdd ibias 8u
+Xbias vdd 0 ibias pbias vxref nbias ndis vcasn tac_bias
+
+* steering drive
+Vchg chg_src 0 pulse(0 {vdd} 20n 100p 100p {charge_time} 1)
+Rchg chg_src chg_in 1k
+Xinv1 chg_in 0 0 vdd vdd chg_n sky130_fd_sc_hd__inv_1
+Xinv2 chg_n 0 0 vdd vdd chg sky130_fd_sc_hd__inv_1
+Xinv3 chg_in 0 0 vdd vdd chg_b sky130_fd_sc_hd__inv_1
+
+* charge path, range 0, reset opened at the charge start
+Vrng rng 0 0
+Xisrc vdd 0 pbias vxref rng src vgc vgc tac_isrc
+Xsteer vdd 0 src chg chg_b cap rep tac_steer
+Vrst rst_src 0 pwl(0 {vdd} 19.9n {vdd} 20n 0)
+Rrst rst_src rstcap 1k
+Xcap 0 cap rep rstcap tac_cap
+Vdis dis 0 0
+Vdisb dis_b 0 {vdd}
+Xidis vdd 0 ndis vcasn rng dis dis_b cap rep tac_idis
+Xcomp vdd 0 nbias cap rep trip tac_comp
+
+.save v(chg) @m.xsteer.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xsteer.xmsr.msky130_fd_pr__pfet_01v8[id]
++ @m.xisrc.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
+
+.control
+set wr_singlescale
+set wr_vecnames
+let index = 0
+foreach charge 6.25n 12.5n
+  alterparam charge_time = $charge
+  reset
+  tran 5p 60n
+  let icap = @m.xsteer.xmsc.msky130_fd_pr__pfet_01v8[id]
+  let irep = @m.xsteer.xmsr.msky130_fd_pr__pfet_01v8[id]
+  let isrc = @m.xisrc.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
+  let chg = v(chg)
+  if index = 0
+    wrdata steer_short.dat chg icap irep isrc
+  else
+    wrdata steer_long.dat chg icap irep isrc
+  end
+  destroy all
+  let index = index + 1
+end
+.endc
+.end

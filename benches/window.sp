@@ -1,0 +1,91 @@
+TAC window decision sweep across a clock edge
+
+.param tclk=6.25n
+.param tedge={2n + tclk}
+.param toff=0
+
+* Supplies
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+
+* Clock and trigger through 1 kOhm
+vclk clk_src 0 pulse(0 {vdd} {2n - 50p} 100p 100p {tclk/2 - 100p} {tclk})
+rclk clk_src clk 1k
+vtrig trig_src 0 pulse(0 {vdd} {tedge - 50p + toff} 100p 100p 2n 1u)
+rtrig trig_src trig 1k
+
+* Control inputs as kit buffer outputs
+varm arm_src 0 {vdd}
+rarm arm_src arm 300
+vrst_req rst_req_src 0 0
+rrst_req rst_req_src rst_req 300
+vrst_n rst_n_src 0 pwl(0 0 0.5n 0 0.6n {vdd})
+rrst_n rst_n_src rst_n 300
+
+xwin vdd vss trig clk arm rst_req rst_n chg chg_b rstcap stop tac_window
+
+* Next-stage loads
+cchg chg 0 20f
+cchg_b chg_b 0 20f
+crstcap rstcap 0 10f
+cstop stop 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Build the trigger offsets from edge 1
+setplot const
+compose near start=-400e-12 stop=400e-12 step=10e-12
+compose far values (-3e-9) (-2e-9) (-1e-9) 1e-9 2e-9 3e-9
+let count_near = length(near)
+let count = count_near + length(far)
+let probe = count_near
+let step = 0
+
+while step < count
+  if step < count_near
+    let offset = near[step]
+  else
+    let offset = far[step - count_near]
+  end
+  alterparam toff = $&offset
+  reset
+  save trig clk chg stop vdd
+  tran 20p 28.5n
+
+  * Name the file with a three-digit step index
+  if step < 10
+    set pad = "00"
+  else
+    if step < 100
+      set pad = "0"
+    else
+      set pad = ""
+    end
+  end
+  set index = $&step
+  let trig = v(trig)
+  let clk = v(clk)
+  let chg = v(chg)
+  let stop = v(stop)
+  wrdata window_{$pad}{$index}.dat trig clk chg stop
+  echo "window step $index offset $&offset written"
+
+  * Measure the trigger and stop paths once, half a cycle before the edge
+  if step = probe
+    let half = 0.5 * mean(v(vdd))
+    meas tran tcq_chg trig v(trig) val=$&half rise=1 targ v(chg) val=$&half rise=1
+    meas tran stop_to_chg_fall trig v(stop) val=$&half rise=1 targ v(chg) val=$&half fall=1
+    let tcq_chg_ps = tcq_chg * 1e12
+    let stop_to_chg_fall_ps = stop_to_chg_fall * 1e12
+    print tcq_chg_ps
+    print stop_to_chg_fall_ps
+  end
+
+  destroy all
+  let step = step + 1
+end
+.endc
+
+.end

@@ -1,0 +1,5 @@
+# TAC channel measurements
+
+from tac.waves import MeasurementError
+
+__all__ = ["MeasurementError"]

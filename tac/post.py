@@ -1,0 +1,376 @@
+# Bench post-processing
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tac import codes, fits, interval, noise, power
+from tac.waves import (MeasurementError, crossings, integral, read_wrdata, segment, time_mean,
+                       value_at)
+
+CODE_COLUMNS = [f"code{bit}" for bit in range(codes.BITS)]
+INL_PHASES = 16
+HOLD_SAMPLE = 3.5
+CONVERSIONS_PER_RANGE = 4
+STEER_BEFORE = 1e-9
+STEER_AFTER = 3e-9
+RANGE0_PERIOD = 6.25e-9
+HOLD_CYCLES = 4
+BOLTZMANN = 1.380649e-23
+
+
+def supply():
+    text = os.environ.get("SIGNOFF_VDD")
+    if text is None:
+        raise MeasurementError("SIGNOFF_VDD is not set")
+    try:
+        vdd = float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+    if not vdd > 0:
+        raise MeasurementError(f"SIGNOFF_VDD must be positive, got {vdd}")
+    return vdd
+
+
+def run_folder():
+    text = os.environ.get("SIGNOFF_DIR")
+    if not text:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    folder = Path(text)
+    if not folder.is_dir():
+        raise MeasurementError(f"SIGNOFF_DIR {folder} is not a folder")
+    return folder
+
+
+def post_tac(folder, log):
+    vdd = supply()
+    log("reading tac.dat")
+    waves = read_wrdata(folder / "tac.dat", ["trig", "clk", "valid", *CODE_COLUMNS, "ivdd"])
+    time = waves["time"]
+
+    # Measure the interval
+    trigger = interval.triggers(time, waves["trig"], vdd)[0]
+    edges = interval.clock_edges(time, waves["clk"], vdd)
+    length, end, period = interval.spec_interval(edges, trigger)
+    log(f"trigger {trigger * 1e9:.4f} ns, end edge {end * 1e9:.4f} ns, T {period * 1e9:.4f} ns")
+
+    # Read the code
+    rise, fall = codes.first_valid(codes.valid_pulses(time, waves["valid"], vdd), trigger)
+    bits = [waves[name] for name in CODE_COLUMNS]
+    code = codes.read_bus(time, bits, (rise + fall) / 2, vdd)
+    log(f"valid at {rise * 1e6:.4f} us, code {code}")
+
+    return [
+        ("code", code),
+        ("interval_ns", length * 1e9),
+        ("code_error", codes.code_error(code, length, period)),
+        ("tconv_us", (rise - trigger) * 1e6),
+        ("power_mw", power.mean_power(time, waves["ivdd"], vdd, trigger, rise) * 1e3),
+    ]
+
+
+def post_inl(folder, log):
+    vdd = supply()
+    lengths, helds, periods = [], [], []
+    for phase in range(INL_PHASES):
+        name = f"inl_{phase:02d}.dat"
+        log(f"reading {name}")
+        waves = read_wrdata(folder / name, ["trig", "clk", "cap", "rep"])
+        time = waves["time"]
+
+        # Sample the held voltage after the end of charge
+        trigger = interval.triggers(time, waves["trig"], vdd)[0]
+        edges = interval.clock_edges(time, waves["clk"], vdd)
+        length, end, period = interval.spec_interval(edges, trigger)
+        held = value_at(time, waves["cap"] - waves["rep"], end + HOLD_SAMPLE * period, "cap - rep")
+        lengths.append(length)
+        helds.append(held)
+        periods.append(period)
+
+    # Fit gain and offset
+    lsb = np.mean(periods) / interval.STRETCH
+    gain, _, inl = fits.inl(lengths, helds, lsb)
+    log(f"gain {gain * 1e-6:.4f} mV/ns, LSB {lsb * 1e12:.2f} ps")
+
+    figures = [("inl_lsb", fits.worst(inl)), ("gain_mv_per_ns", gain * 1e-6)]
+    figures += [(f"held_mv_{phase:02d}", held * 1e3) for phase, held in enumerate(helds)]
+    return figures
+
+
+def post_conv(folder, log):
+    vdd = supply()
+    log("reading conv.dat")
+    waves = read_wrdata(folder / "conv.dat", ["trig", "clk", "valid", "rng", *CODE_COLUMNS])
+    time = waves["time"]
+    triggers = interval.triggers(time, waves["trig"], vdd)
+    edges = interval.clock_edges(time, waves["clk"], vdd)
+    pulses = codes.valid_pulses(time, waves["valid"], vdd)
+    bits = [waves[name] for name in CODE_COLUMNS]
+
+    # Convert each trigger
+    conversions = {0: [], 1: []}
+    for index, trigger in enumerate(triggers):
+        following = triggers[index + 1] if index + 1 < len(triggers) else None
+        length, _, _ = interval.spec_interval(edges, trigger)
+        rise, fall = codes.first_valid(pulses, trigger, following)
+        code = codes.read_bus(time, bits, (rise + fall) / 2, vdd)
+        selected = int(value_at(time, waves["rng"], trigger, "rng") >= vdd / 2)
+        conversions[selected].append((length, code, rise - trigger))
+        log(f"range {selected}, interval {length * 1e9:.4f} ns, code {code}")
+
+    # Fit each range
+    figures, slopes, steps, times = [], {}, [], {}
+    for selected in (0, 1):
+        found = sorted(conversions[selected])
+        if len(found) != CONVERSIONS_PER_RANGE:
+            raise MeasurementError(
+                f"range {selected} has {len(found)} conversions, "
+                f"expected {CONVERSIONS_PER_RANGE}")
+        lengths = np.array([length for length, _, _ in found])
+        found_codes = [code for _, code, _ in found]
+        slopes[selected], _, _ = fits.linear_fit(lengths * 1e9, found_codes)
+        steps.extend(fits.code_steps(found_codes))
+        times[selected] = found[-1][2]
+        figures += [(f"code_r{selected}_{index}", code) for index, code in enumerate(found_codes)]
+
+    if slopes[1] == 0:
+        raise MeasurementError("range 1 codes do not change with the interval")
+    figures += [
+        ("slope_r0", slopes[0]),
+        ("slope_r1", slopes[1]),
+        ("slope_ratio", slopes[0] / slopes[1]),
+        ("code_step_min", int(min(steps))),
+        ("tconv_r0_us", times[0] * 1e6),
+        ("tconv_r1_us", times[1] * 1e6),
+    ]
+    return figures
+
+
+def post_startup(folder, log):
+    log("reading startup.dat")
+    waves = read_wrdata(folder / "startup.dat", ["vdd", "ichg"])
+    time, supply_wave, current = waves["time"], waves["vdd"], waves["ichg"]
+
+    # Find the start of the supply ramp
+    if not supply_wave[-1] > 0:
+        raise MeasurementError("vdd does not end positive")
+    starts = crossings(time, supply_wave, 0.01 * supply_wave[-1], "rise")
+    if starts.size == 0:
+        raise MeasurementError("vdd never rises through 1% of its final value")
+    start = starts[0]
+
+    # Average the final current over the last 5% of the record
+    tail = time[-1] - 0.05 * (time[-1] - time[0])
+    final = time_mean(time, current, tail, time[-1], "ichg")
+    if final == 0:
+        raise MeasurementError("final charge current is zero")
+    log(f"ramp starts at {start * 1e6:.4f} us, final ichg {final * 1e6:.3f} uA")
+
+    # Find the last exit from the 1% band
+    excess = np.abs(current - final) - 0.01 * abs(final)
+    outside = np.flatnonzero(excess > 0)
+    if outside.size == 0:
+        raise MeasurementError("ichg is inside the 1% band for the whole record")
+    last = outside[-1]
+    if last == time.size - 1:
+        raise MeasurementError("ichg is still outside the 1% band at the end of the record")
+    t0, t1 = time[last], time[last + 1]
+    settled = t0 + excess[last] / (excess[last] - excess[last + 1]) * (t1 - t0)
+
+    return [("settle_us", (settled - start) * 1e6)]
+
+
+def post_window(folder, log):
+    vdd = supply()
+    names = sorted(path.name for path in folder.glob("window_[0-9][0-9][0-9].dat"))
+    if len(names) < 2:
+        raise MeasurementError(f"found {len(names)} window_NNN.dat files, need at least 2")
+
+    offsets, rights, chosen = [], [], []
+    for name in names:
+        log(f"reading {name}")
+        waves = read_wrdata(folder / name, ["trig", "clk", "chg", "stop"])
+        time = waves["time"]
+        trigger = interval.triggers(time, waves["trig"], vdd)[0]
+        edges = interval.clock_edges(time, waves["clk"], vdd)
+        nearest = int(np.argmin(np.abs(edges - trigger)))
+
+        # Compare the end of charge with the expected edge
+        expected = interval.edge_after(edges, trigger, 2)
+        following = interval.edge_after(edges, expected, 1)
+        ends = crossings(time, waves["chg"], vdd / 2, "fall")
+        ends = ends[ends > trigger]
+        if ends.size == 0:
+            raise MeasurementError(f"{name}: chg never falls after the trigger")
+        actual = ends[0]
+        offsets.append(trigger - edges[nearest])
+        rights.append(expected < actual < following)
+        chosen.append(int(np.count_nonzero(edges < actual)) - 1 - nearest)
+
+    offsets = np.array(offsets)
+    rights = np.array(rights)
+    chosen = np.array(chosen)
+
+    # Take the trigger step from the sorted offsets
+    spacing = np.diff(np.unique(offsets))
+    if spacing.size == 0:
+        raise MeasurementError("every step has the same trigger offset")
+    step = float(np.median(spacing))
+
+    wrong = offsets[~rights]
+    band = float(np.ptp(wrong) + step) if wrong.size else 0.0
+
+    # Place the boundary between the earlier and the later chosen edge
+    early, late = chosen.min(), chosen.max()
+    if early == late:
+        raise MeasurementError("every step ends on the same edge, the sweep misses the boundary")
+    boundary = (offsets[chosen == early].max() + offsets[chosen == late].min()) / 2
+    log(f"{len(names)} steps of {step * 1e12:.2f} ps, {wrong.size} wrong")
+
+    return [
+        ("decision_band_ps", band * 1e12),
+        ("boundary_ps", boundary * 1e12),
+        ("wrong_steps", int(wrong.size)),
+    ]
+
+
+def post_steer(folder, log):
+    vdd = supply()
+    steps, crossing_charge = [], {}
+    for length in ("short", "long"):
+        name = f"steer_{length}.dat"
+        log(f"reading {name}")
+        waves = read_wrdata(folder / name, ["chg", "icap", "irep", "isrc"])
+        time, source = waves["time"], waves["isrc"]
+        rises = crossings(time, waves["chg"], vdd / 2, "rise")
+        falls = crossings(time, waves["chg"], vdd / 2, "fall")
+        if falls.size != 1:
+            raise MeasurementError(f"{name}: chg falls {falls.size} times, expected once")
+
+        # Measure the source step at every chg edge
+        for edge in np.sort(np.concatenate((rises, falls))):
+            before = time_mean(time, source, edge - STEER_BEFORE, edge, "isrc")
+            if before == 0:
+                raise MeasurementError(f"{name}: isrc is zero before {edge * 1e9:.3f} ns")
+            _, after = segment(time, source, edge, edge + STEER_AFTER, "isrc")
+            steps.append(100 * np.max(np.abs(after - before)) / abs(before))
+
+        # Take the crossing charge beyond an ideal step at the fall
+        fall = falls[0]
+        before = time_mean(time, source, fall - STEER_BEFORE, fall, "isrc")
+        delivered = integral(time, waves["icap"], fall - STEER_BEFORE, fall + STEER_AFTER, "icap")
+        crossing_charge[length] = delivered - before * STEER_BEFORE
+        log(f"{length}: crossing charge {crossing_charge[length] * 1e15:.4f} fC")
+
+    return [
+        ("step_pct_max", float(max(steps))),
+        ("q_cross_short_fc", crossing_charge["short"] * 1e15),
+        ("q_cross_long_fc", crossing_charge["long"] * 1e15),
+        ("q_cross_delta_fc", (crossing_charge["long"] - crossing_charge["short"]) * 1e15),
+    ]
+
+
+def read_parameters(path):
+    if not path.is_file():
+        raise MeasurementError(f"{path.name} is missing")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        name, equals, text = line.partition("=")
+        try:
+            if not equals:
+                raise ValueError
+            values[name.strip()] = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path.name} line {number} is not 'name = number': {line!r}") from None
+    return values
+
+
+def post_noise(folder, log):
+    parameters = read_parameters(folder / "noise.par")
+    try:
+        charge_current = parameters["charge_current"]
+        discharge_current = parameters["discharge_current"]
+        capacitance = parameters["capacitance"]
+    except KeyError as missing:
+        raise MeasurementError(f"noise.par has no {missing}") from None
+    if min(charge_current, discharge_current, capacitance) <= 0:
+        raise MeasurementError("currents and capacitance must be positive")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+
+    # Windows of a range-0 full-scale conversion
+    stretch = charge_current / discharge_current
+    charge_window = 2 * RANGE0_PERIOD
+    ramp_window = charge_window * stretch
+    f_low = 1 / (charge_window + HOLD_CYCLES * RANGE0_PERIOD + ramp_window)
+    log(f"flicker limit {f_low:.4g} Hz, the time from the reset opening to the end of the ramp")
+
+    charge = read_wrdata(folder / "noise_charge.dat", ["density"], scale="frequency")
+    discharge = read_wrdata(folder / "noise_discharge.dat", ["density"], scale="frequency")
+    comparator = read_wrdata(folder / "noise_comp.dat", ["density"], scale="frequency")
+    gain = read_wrdata(folder / "noise_comp_gain.dat", ["gain"], scale="frequency")
+
+    # Integrate each source over its window
+    sigma_charge = noise.charge_to_time(
+        noise.integrated_charge_variance(charge["frequency"], charge["density"], charge_window, f_low), charge_current)
+    sigma_discharge = noise.charge_to_time(
+        noise.integrated_charge_variance(discharge["frequency"], discharge["density"], ramp_window, f_low),
+        charge_current)
+    input_variance = noise.sampled_voltage_variance(comparator["frequency"], comparator["density"], f_low) / gain["gain"][0] ** 2
+    sigma_comparator = noise.voltage_to_time(input_variance, discharge_current / capacitance, stretch)
+    sigma_reset = math.sqrt(BOLTZMANN * temperature * capacitance) / charge_current
+    total = noise.quadrature(sigma_charge, sigma_discharge, sigma_comparator, sigma_reset)
+
+    return [
+        ("sigma_t_ps", total * 1e12),
+        ("sigma_charge_ps", sigma_charge * 1e12),
+        ("sigma_discharge_ps", sigma_discharge * 1e12),
+        ("sigma_comparator_ps", sigma_comparator * 1e12),
+        ("sigma_reset_ps", sigma_reset * 1e12),
+        ("flicker_limit_hz", f_low),
+    ]
+
+
+BENCHES = {
+    "tac": post_tac,
+    "inl": post_inl,
+    "conv": post_conv,
+    "startup": post_startup,
+    "window": post_window,
+    "steer": post_steer,
+    "noise": post_noise,
+}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m tac.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    bench = argv[0]
+
+    def log(message):
+        print(f"tac.post {bench}: {message}", file=sys.stderr)
+
+    try:
+        figures = BENCHES[bench](run_folder(), log)
+        for name, value in figures:
+            if not math.isfinite(value):
+                raise MeasurementError(f"{name} is not finite")
+    except MeasurementError as error:
+        print(f"tac.post {bench}: error: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures:
+        text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.6g}"
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,143 @@
+# Conversion control tests
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "tac_ctrl.sv"
+TESTBENCH = ROOT / "tests" / "ctrl_tb.sv"
+COSIM_DECK = ROOT / "tests" / "cases" / "ctrl_cosim.sp"
+
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.MULTILINE)
+SIMULATOR_ERRORS = ("failed to load", "Timestep too small", "aborted", "Error", "failed")
+
+DELAYS = (
+    "arm_rise_delay",
+    "arm_fall_delay",
+    "dis_rise_delay",
+    "dis_fall_delay",
+    "dis_b_fall_delay",
+    "rst_req_fall_delay",
+    "rst_req_rise_delay",
+)
+
+
+def require(tool):
+    path = shutil.which(tool)
+    if path is None:
+        pytest.fail(f"{tool} is not on PATH")
+    return path
+
+
+def parse_summary(log):
+    matches = SUMMARY.findall(log)
+    if len(matches) != 1:
+        raise ValueError("testbench printed no single 'N passed, N failed' line")
+    passed, failed = (int(value) for value in matches[0])
+    return passed, failed
+
+
+def parse_measures(log, names):
+    found = {name: value for name, value in MEASURE.findall(log)}
+    measures = {}
+    for name in names:
+        if name not in found:
+            raise ValueError(f"measure {name} missing")
+        measures[name] = float(found[name])
+    return measures
+
+
+def expand_deck(path):
+    # Inline $ROOT includes and substitute $ROOT, as signoff does, because
+    # ngspice leaves $ROOT alone in the d_cosim library path.
+    lines = []
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            lines.extend(expand_deck(ROOT / words[1][len("$ROOT/"):]))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def test_summary_parser():
+    assert parse_summary("x\n83 passed, 0 failed\n") == (83, 0)
+    assert parse_summary("80 passed, 3 failed\n") == (80, 3)
+    with pytest.raises(ValueError):
+        parse_summary("")
+    with pytest.raises(ValueError):
+        parse_summary("83 passed\n")
+
+
+def test_measure_parser():
+    log = "code                =  3.60000e+01\narm_rise_delay      =  1.2e-10 targ=  4.4e-08\n"
+    assert parse_measures(log, ("code", "arm_rise_delay")) == {"code": 36.0, "arm_rise_delay": 1.2e-10}
+    with pytest.raises(ValueError):
+        parse_measures(log, ("valid_cycles",))
+    with pytest.raises(ValueError):
+        parse_measures("code = failed\n", ("code",))
+
+
+def test_logic_testbench(tmp_path):
+    require("iverilog")
+    require("vvp")
+
+    # Compile
+    print("ctrl_tb: compiling with Icarus")
+    program = tmp_path / "ctrl_tb.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(program), str(RTL), str(TESTBENCH)],
+        check=True,
+    )
+
+    # Run
+    print("ctrl_tb: running")
+    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stderr
+
+    # Judge
+    passed, failed = parse_summary(result.stdout)
+    assert passed > 0
+    assert failed == 0, f"{failed} testbench checks failed"
+    assert "reset_unknowns = 0" in result.stdout
+
+
+def test_cosim_conversion(tmp_path):
+    require("make")
+    require("ngspice")
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+
+    # Build the library
+    print("cosim: make cosim")
+    subprocess.run(["make", "-f", "mk/cosim.mk", "cosim"], cwd=ROOT, check=True)
+
+    # Write the deck with the kit's ngspice settings
+    (tmp_path / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    deck = tmp_path / "ctrl_cosim.sp"
+    deck.write_text("\n".join(expand_deck(COSIM_DECK)) + "\n")
+
+    # Simulate
+    print("cosim: running ngspice on one conversion")
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (tmp_path / "ctrl_cosim.log").write_text(log)
+    assert result.returncode == 0, log[-2000:]
+    for message in SIMULATOR_ERRORS:
+        assert message not in log, f"ngspice reported '{message}'"
+
+    # Judge
+    measures = parse_measures(log, ("code", "valid_cycles") + DELAYS)
+    print(f"cosim: code = {measures['code']:.0f}, valid for {measures['valid_cycles']:.2f} cycles")
+    assert measures["code"] == 36
+    assert 0.9 < measures["valid_cycles"] < 1.1
+    for name in DELAYS:
+        print(f"cosim: {name} = {measures[name] * 1e12:.1f} ps")
+        assert 20e-12 < measures[name] < 1e-9, name

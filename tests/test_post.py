@@ -1,0 +1,476 @@
+# Bench post-processing end to end
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.special import sici
+
+from tac import post
+
+ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.8
+T0 = 6.25e-9
+T1 = 25e-9
+EDGE = 100e-12
+
+
+def digital(crossing_times, first_level=0.0, edge=EDGE):
+    # Centre a symmetric edge on each crossing so integrals and crossings stay exact
+    time, level = [0.0], [first_level]
+    for crossing in np.sort(crossing_times):
+        time += [crossing - edge / 2, crossing + edge / 2]
+        level += [level[-1], VDD - level[-1]]
+    return np.array(time), np.array(level)
+
+
+def clock_wave(edges, period):
+    return digital(np.concatenate((edges, edges + period / 2)))
+
+
+def bus_waves(changes):
+    # Drive code0..code7 from a list of (time, code), starting at code 0
+    waves = {}
+    for bit in range(8):
+        levels = [0] + [code >> bit & 1 for _, code in changes]
+        flips = [when for (when, _), old, new in zip(changes, levels, levels[1:]) if old != new]
+        waves[f"code{bit}"] = digital(flips)
+    return waves
+
+
+def write_wrdata(path, stop, columns):
+    grid = np.unique(np.concatenate([[0.0, stop]] + [time for time, _ in columns.values()]))
+    table = [grid] + [np.interp(grid, time, level) for time, level in columns.values()]
+    lines = [" ".join(["time", *columns])]
+    lines += [" ".join(f"{value:.15e}" for value in row) for row in np.transpose(table)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_post(bench, folder, vdd=VDD):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd),
+                       SIGNOFF_CORNER="tt", SIGNOFF_TEMP="27")
+    result = subprocess.run([sys.executable, "-m", "tac.post", bench], cwd=ROOT,
+                            env=environment, capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def run_main(bench, folder, monkeypatch, capsys, vdd=VDD):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    code = post.main([bench])
+    captured = capsys.readouterr()
+    figures = {}
+    for line in captured.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, captured.err
+
+
+# tac bench
+
+def write_tac(folder, code=130, columns_out=(), valid_after=True):
+    edges = 2e-9 + T0 * np.arange(400)
+    trigger = edges[100] + 0.5 * T0
+    rise = trigger + 1.78e-6
+    columns = {
+        "trig": digital([trigger, trigger + 3 * T0]),
+        "clk": clock_wave(edges, T0),
+        "valid": digital([0.5e-6, 0.5e-6 + 2 * T0] + [rise, rise + 2 * T0] * valid_after),
+        **bus_waves([(0.4e-6, 55), (rise, code), (rise + 2 * T0, 7)]),
+        "ivdd": (np.array([0, trigger - 5e-13, trigger + 5e-13, trigger + 1e-6 - 5e-13,
+                           trigger + 1e-6 + 5e-13, 3e-6]),
+                 np.array([100, 100, 150, 150, 100, 100]) * 1e-6),
+    }
+    for name in columns_out:
+        del columns[name]
+    write_wrdata(folder / "tac.dat", 2.6e-6, columns)
+
+
+def test_tac_end_to_end(tmp_path):
+    write_tac(tmp_path)
+    code, figures, log = run_post("tac", tmp_path)
+    assert code == 0, log
+    assert list(figures) == ["code", "interval_ns", "code_error", "tconv_us", "power_mw"]
+    assert figures["code"] == 130
+    assert figures["interval_ns"] == pytest.approx(1.5 * T0 * 1e9, rel=1e-5)
+    assert figures["code_error"] == 2
+    assert figures["tconv_us"] == pytest.approx(1.78, rel=1e-5)
+    assert figures["power_mw"] == pytest.approx(1.8 * (150 * 1 + 100 * 0.78) / 1.78 * 1e-3,
+                                                rel=1e-5)
+    assert "tac.post tac:" in log
+
+
+def test_tac_lower_supply(tmp_path, monkeypatch, capsys):
+    write_tac(tmp_path)
+    code, figures, log = run_main("tac", tmp_path, monkeypatch, capsys, vdd=1.62)
+    assert code == 0, log
+    assert figures["power_mw"] == pytest.approx(
+        1.62 * (150 * 1 + 100 * 0.78) / 1.78 * 1e-3, rel=1e-5)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("missing", "file not found"),
+    ("column", "missing column ivdd"),
+    ("garbled", "could not convert"),
+    ("no_valid", "no valid pulse"),
+])
+def test_tac_bad_input_fails(tmp_path, monkeypatch, capsys, damage, message):
+    if damage == "column":
+        write_tac(tmp_path, columns_out=["ivdd"])
+    elif damage == "no_valid":
+        write_tac(tmp_path, valid_after=False)
+    elif damage == "garbled":
+        write_tac(tmp_path)
+        lines = (tmp_path / "tac.dat").read_text().splitlines()
+        lines[40] = lines[40].replace("e-", "x-", 1)
+        (tmp_path / "tac.dat").write_text("\n".join(lines) + "\n")
+    code, figures, log = run_main("tac", tmp_path, monkeypatch, capsys)
+    assert code != 0
+    assert figures == {}
+    assert message in log
+
+
+def test_environment_must_be_set(tmp_path, monkeypatch, capsys):
+    write_tac(tmp_path)
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    assert post.main(["tac"]) == 1
+    assert "SIGNOFF_DIR is not set" in capsys.readouterr().err
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_VDD")
+    assert post.main(["tac"]) == 1
+    assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
+
+
+def test_unknown_bench(tmp_path, monkeypatch, capsys):
+    code, figures, log = run_main("stab", tmp_path, monkeypatch, capsys)
+    assert code == 2 and figures == {} and "usage" in log
+
+
+# noise bench
+
+NOISE_FREQ = np.logspace(2, 10, 161)
+
+
+def write_spectrum(path, column, values):
+    lines = [f"frequency {column}"] + [f"{f:.9e} {v:.9e}" for f, v in zip(NOISE_FREQ, values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_noise(folder, charge=1e-12, discharge=1e-13, comparator=1e-6, gain=20.0):
+    (folder / "noise.par").write_text(
+        "* parameters\ncharge_current = 64e-6\ndischarge_current = 0.5e-6\ncapacitance = 1.6e-12\n")
+    write_spectrum(folder / "noise_charge.dat", "density", np.full(NOISE_FREQ.size, charge))
+    write_spectrum(folder / "noise_discharge.dat", "density", np.full(NOISE_FREQ.size, discharge))
+    write_spectrum(folder / "noise_comp.dat", "density", np.full(NOISE_FREQ.size, comparator))
+    write_spectrum(folder / "noise_comp_gain.dat", "gain", np.full(NOISE_FREQ.size, gain))
+
+
+def test_noise_white_sources(tmp_path, monkeypatch, capsys):
+    write_noise(tmp_path)
+    code, figures, log = run_main("noise", tmp_path, monkeypatch, capsys)
+    assert code == 0, log
+
+    # White current noise on a capacitor over a window Tw, integrated from f_low in closed form
+    charge_window = 12.5e-9
+    ramp_window = charge_window * 128
+    f_low = figures["flicker_limit_hz"]
+
+    def window_integral(window):
+        b = np.pi * window
+        return (np.sin(f_low * b) ** 2 / f_low + b * (np.pi / 2 - sici(2 * f_low * b)[0])) / np.pi ** 2
+
+    assert window_integral(charge_window) == pytest.approx(charge_window / 2, rel=0.05)
+    assert figures["sigma_charge_ps"] == pytest.approx(
+        np.sqrt(1e-24 * window_integral(charge_window)) / 64e-6 * 1e12, rel=0.1)
+    assert figures["sigma_discharge_ps"] == pytest.approx(
+        np.sqrt(1e-26 * window_integral(ramp_window)) / 64e-6 * 1e12, rel=0.1)
+
+    # Comparator noise over the ramp slope and the stretch
+    sigma_volts = 1e-6 * np.sqrt(1e10 - f_low) / 20
+    assert figures["sigma_comparator_ps"] == pytest.approx(sigma_volts / (0.5e-6 / 1.6e-12) / 128 * 1e12, rel=0.01)
+    assert f_low == pytest.approx(1 / (12.5e-9 + 4 * 6.25e-9 + ramp_window), rel=1e-6)
+    parts = [figures[name] for name in ("sigma_charge_ps", "sigma_discharge_ps", "sigma_comparator_ps", "sigma_reset_ps")]
+    assert figures["sigma_t_ps"] == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-4)
+
+
+def test_noise_larger_source_dominates_in_either_order(tmp_path, monkeypatch, capsys):
+    write_noise(tmp_path, charge=1e-11, discharge=1e-13)
+    _, high_charge, _ = run_main("noise", tmp_path, monkeypatch, capsys)
+    write_noise(tmp_path, charge=1e-13, discharge=1e-11)
+    _, high_discharge, _ = run_main("noise", tmp_path, monkeypatch, capsys)
+    assert high_charge["sigma_charge_ps"] > high_charge["sigma_discharge_ps"]
+    assert high_discharge["sigma_discharge_ps"] > high_discharge["sigma_charge_ps"]
+
+
+@pytest.mark.parametrize("damage", ["no_par", "garbled_par", "no_spectrum"])
+def test_noise_bad_input_fails(tmp_path, monkeypatch, capsys, damage):
+    write_noise(tmp_path)
+    if damage == "no_par":
+        (tmp_path / "noise.par").unlink()
+    elif damage == "garbled_par":
+        (tmp_path / "noise.par").write_text("charge_current = 64u\n")
+    else:
+        (tmp_path / "noise_comp.dat").unlink()
+    code, figures, log = run_main("noise", tmp_path, monkeypatch, capsys)
+    assert code == 1 and figures == {} and "error" in log
+
+
+# inl bench
+
+GAIN = 4e7
+LSB = T0 / 128
+
+
+def inl_bow(phase):
+    return 0.04 * ((phase - 7.5) ** 2 - 21.25)
+
+
+def write_inl(folder, skip=None):
+    edges = 2e-9 + T0 * np.arange(20)
+    for phase in range(16):
+        if phase == skip:
+            continue
+        trigger = edges[2] + (phase + 0.5) * T0 / 16
+        end = edges[4]
+        held = 0.02 + GAIN * (end - trigger) + inl_bow(phase) * GAIN * LSB
+
+        # Ramp down one cycle after the sample point, to catch a late sample
+        cap = (np.array([0, trigger, end, end + 4 * T0, end + 9 * T0]),
+               0.45 + np.array([0, 0, held, held, 0]))
+        columns = {"trig": digital([trigger]), "clk": clock_wave(edges, T0), "cap": cap,
+                   "rep": (np.array([0.0]), np.array([0.45]))}
+        write_wrdata(folder / f"inl_{phase:02d}.dat", edges[-1], columns)
+
+
+def test_inl_end_to_end(tmp_path):
+    write_inl(tmp_path)
+    code, figures, log = run_post("inl", tmp_path)
+    assert code == 0, log
+    assert figures["inl_lsb"] == pytest.approx(1.4, rel=1e-4)
+    assert figures["gain_mv_per_ns"] == pytest.approx(40, rel=1e-5)
+    for phase in range(16):
+        held = 0.02 + GAIN * (2 * T0 - (phase + 0.5) * T0 / 16) + inl_bow(phase) * GAIN * LSB
+        assert figures[f"held_mv_{phase:02d}"] == pytest.approx(held * 1e3, rel=1e-5)
+    assert len(figures) == 18
+
+
+def test_inl_missing_phase_fails(tmp_path, monkeypatch, capsys):
+    write_inl(tmp_path, skip=7)
+    code, figures, log = run_main("inl", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "inl_07.dat" in log
+
+
+# conv bench
+
+def write_conv(folder, codes_r0=(124, 84, 44, 4), codes_r1=(124, 86, 48, 10), extra=False):
+    phases = [10, 0, 15, 5]
+    edges_r1 = T1 * np.arange(1, 1400)
+    edges_r0 = edges_r1[-1] + T0 * np.arange(1, 1700)
+    triggers, valid, changes = [], [], []
+
+    # Place four conversions a range, range 1 first, with phases out of order
+    for edges, period, codes, spacing, longest in (
+            (edges_r1, T1, codes_r1, 320, 6.75e-6), (edges_r0, T0, codes_r0, 400, 1.78e-6)):
+        for order, phase in enumerate(phases):
+            trigger = edges[20 + order * spacing] + (phase + 0.5) * period / 16
+            conversion = {0: longest, 5: longest + 0.1e-6}.get(phase, longest - 0.2e-6)
+            rise = trigger + conversion
+            triggers += [trigger, trigger + period]
+            valid += [rise, rise + 2 * period]
+            changes += [(rise, codes[[0, 5, 10, 15].index(phase)]), (rise + 2 * period, 0)]
+    if extra:
+        triggers += [edges_r0[-40], edges_r0[-40] + T0]
+
+    columns = {
+        "trig": digital(triggers),
+        "clk": clock_wave(np.concatenate((edges_r1, edges_r0)), T0),
+        "valid": digital(valid),
+        "rng": digital([edges_r1[-1] + T1 / 4], first_level=VDD),
+        **bus_waves(changes),
+    }
+    write_wrdata(folder / "conv.dat", edges_r0[-1], columns)
+
+
+def least_squares_slope(x, y):
+    x, y = np.asarray(x), np.asarray(y)
+    return np.sum((x - x.mean()) * (y - y.mean())) / np.sum((x - x.mean()) ** 2)
+
+
+def test_conv_end_to_end(tmp_path):
+    write_conv(tmp_path)
+    code, figures, log = run_post("conv", tmp_path)
+    assert code == 0, log
+    assert [figures[f"code_r0_{index}"] for index in range(4)] == [4, 44, 84, 124]
+    assert [figures[f"code_r1_{index}"] for index in range(4)] == [10, 48, 86, 124]
+    assert figures["slope_r0"] == pytest.approx(40 / (5 * T0 / 16 * 1e9), rel=1e-5)
+    assert figures["slope_r1"] == pytest.approx(38 / (5 * T1 / 16 * 1e9), rel=1e-5)
+    assert figures["slope_ratio"] == pytest.approx(4 * 40 / 38, rel=1e-5)
+    assert figures["code_step_min"] == 38
+    assert figures["tconv_r0_us"] == pytest.approx(1.78, rel=1e-5)
+    assert figures["tconv_r1_us"] == pytest.approx(6.75, rel=1e-5)
+
+
+def test_conv_smallest_step_in_range_0(tmp_path, monkeypatch, capsys):
+    write_conv(tmp_path, codes_r0=(124, 84, 50, 4), codes_r1=(130, 86, 48, 6))
+    code, figures, log = run_main("conv", tmp_path, monkeypatch, capsys)
+    assert code == 0, log
+    assert figures["code_step_min"] == 34
+    expected = least_squares_slope([0, 5, 10, 15], [4, 50, 84, 124]) / (T0 / 16 * 1e9)
+    assert figures["slope_r0"] == pytest.approx(expected, rel=1e-5)
+
+
+def test_conv_fifth_conversion_fails(tmp_path, monkeypatch, capsys):
+    write_conv(tmp_path, extra=True)
+    code, figures, log = run_main("conv", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {}
+    assert "no valid pulse" in log or "expected 4" in log
+
+
+# startup bench
+
+def write_startup(folder, overshoot=0.0, stop=5e-6):
+    time = np.concatenate(([0, 1e-6, 2e-6], np.arange(1.2e-6, stop + 1e-10, 20e-9)))
+    time = np.unique(time)
+    supply_wave = np.interp(time, [0, 1e-6, 2e-6], [0, 0, VDD])
+    settling = np.clip(time - 1.2e-6, 0, None)
+    current = 64e-6 * (1 - (1 - overshoot) * np.exp(-settling / 0.2e-6))
+    current[time < 1.2e-6] = 0
+    write_wrdata(folder / "startup.dat", stop,
+                 {"vdd": (time, supply_wave), "ichg": (time, current)})
+
+
+def test_startup_end_to_end(tmp_path):
+    write_startup(tmp_path)
+    code, figures, log = run_post("startup", tmp_path)
+    assert code == 0, log
+    expected = 1.2 + 0.2 * np.log(100) - 1.01
+    assert figures["settle_us"] == pytest.approx(expected, abs=1e-3)
+
+
+def test_startup_settles_from_above(tmp_path, monkeypatch, capsys):
+    # Start at 1.5 times the final current so it settles from above
+    write_startup(tmp_path, overshoot=1.5)
+    code, figures, log = run_main("startup", tmp_path, monkeypatch, capsys)
+    assert code == 0, log
+    assert figures["settle_us"] == pytest.approx(1.2 + 0.2 * np.log(50) - 1.01, abs=1e-3)
+
+
+def test_startup_not_settled_fails(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path, stop=1.6e-6)
+    code, figures, log = run_main("startup", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "still outside" in log
+
+
+# window bench
+
+def write_window(folder, wrong_offsets):
+    edges = 2e-9 + T0 * np.arange(10)
+    for index, offset_ps in enumerate(range(-95, 100, 10)):
+        trigger = edges[3] + offset_ps * 1e-12
+        counted = edges[3] if offset_ps < 0 else edges[4]
+        if offset_ps in wrong_offsets:
+            counted += T0
+        end = counted + T0 + 300e-12
+        columns = {"trig": digital([trigger]), "clk": clock_wave(edges, T0),
+                   "chg": digital([trigger + 200e-12, end]),
+                   "stop": digital([end - 150e-12, end + T0])}
+        write_wrdata(folder / f"window_{index:03d}.dat", edges[-1], columns)
+
+
+def test_window_end_to_end(tmp_path):
+    write_window(tmp_path, wrong_offsets=(-25, -15, -5))
+    code, figures, log = run_post("window", tmp_path)
+    assert code == 0, log
+    assert figures["decision_band_ps"] == pytest.approx(30, abs=1e-3)
+    assert figures["boundary_ps"] == pytest.approx(-30, abs=1e-3)
+    assert figures["wrong_steps"] == 3
+
+
+def test_window_late_band(tmp_path, monkeypatch, capsys):
+    # Count triggers just after the edge from that edge, so they end one edge early
+    edges = 2e-9 + T0 * np.arange(10)
+    for index, offset_ps in enumerate(range(-95, 100, 10)):
+        trigger = edges[3] + offset_ps * 1e-12
+        counted = edges[3] if offset_ps < 30 else edges[4]
+        end = counted + T0 + 300e-12
+        columns = {"trig": digital([trigger]), "clk": clock_wave(edges, T0),
+                   "chg": digital([trigger + 200e-12, end]), "stop": digital([end])}
+        write_wrdata(tmp_path / f"window_{index:03d}.dat", edges[-1], columns)
+    code, figures, log = run_main("window", tmp_path, monkeypatch, capsys)
+    assert code == 0, log
+    assert figures["decision_band_ps"] == pytest.approx(30, abs=1e-3)
+    assert figures["boundary_ps"] == pytest.approx(30, abs=1e-3)
+    assert figures["wrong_steps"] == 3
+
+
+def test_window_clean_sweep(tmp_path, monkeypatch, capsys):
+    write_window(tmp_path, wrong_offsets=())
+    code, figures, log = run_main("window", tmp_path, monkeypatch, capsys)
+    assert code == 0, log
+    assert figures["decision_band_ps"] == 0 and figures["wrong_steps"] == 0
+    assert figures["boundary_ps"] == pytest.approx(0, abs=1e-3)
+
+
+def test_window_without_files_fails(tmp_path, monkeypatch, capsys):
+    code, figures, log = run_main("window", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {}
+
+
+# steer bench
+
+def spike(centre, height, width=1e-9):
+    return np.array([centre - width / 2, centre, centre + width / 2]), np.array([0, height, 0])
+
+
+def write_steer(folder, length, rise_dip, fall_dip, tail):
+    rise, fall = 5e-9, 5e-9 + length
+    ramp = 10e-12
+    source = 64e-6
+    time = np.array([0, rise - ramp, rise + ramp, fall - ramp, fall + ramp])
+    icap = np.array([0, 0, source, source, 0])
+    tail_time, tail_level = spike(fall + 0.6e-9, tail)
+    icap_grid = np.unique(np.concatenate((time, tail_time, [fall + 6e-9])))
+    icap_wave = np.interp(icap_grid, time, icap) + np.interp(icap_grid, tail_time, tail_level)
+    rise_time, rise_level = spike(rise + 0.4e-9, -rise_dip * source, 0.4e-9)
+    fall_time, fall_level = spike(fall + 0.8e-9, -fall_dip * source, 0.4e-9)
+    isrc_grid = np.unique(np.concatenate(([0.0], rise_time, fall_time, [fall + 6e-9])))
+    isrc = source + np.interp(isrc_grid, rise_time, rise_level) \
+        + np.interp(isrc_grid, fall_time, fall_level)
+    columns = {"chg": digital([rise, fall], edge=20e-12), "icap": (icap_grid, icap_wave),
+               "irep": (icap_grid, source - icap_wave), "isrc": (isrc_grid, isrc)}
+    write_wrdata(folder / f"steer_{'short' if length < 12e-9 else 'long'}.dat", fall + 6e-9,
+                 columns)
+
+
+def test_steer_end_to_end(tmp_path):
+    write_steer(tmp_path, 10e-9, rise_dip=0.03, fall_dip=0.02, tail=2e-6)
+    write_steer(tmp_path, 14e-9, rise_dip=0.01, fall_dip=0.04, tail=3e-6)
+    code, figures, log = run_post("steer", tmp_path)
+    assert code == 0, log
+    assert figures["step_pct_max"] == pytest.approx(4, rel=1e-5)
+    assert figures["q_cross_short_fc"] == pytest.approx(1.0, rel=1e-4)
+    assert figures["q_cross_long_fc"] == pytest.approx(1.5, rel=1e-4)
+    assert figures["q_cross_delta_fc"] == pytest.approx(0.5, rel=1e-3)
+
+
+def test_steer_worst_step_in_short_file(tmp_path, monkeypatch, capsys):
+    write_steer(tmp_path, 10e-9, rise_dip=0.05, fall_dip=0.02, tail=3e-6)
+    write_steer(tmp_path, 14e-9, rise_dip=0.01, fall_dip=0.04, tail=2e-6)
+    code, figures, log = run_main("steer", tmp_path, monkeypatch, capsys)
+    assert code == 0, log
+    assert figures["step_pct_max"] == pytest.approx(5, rel=1e-5)
+    assert figures["q_cross_delta_fc"] == pytest.approx(-0.5, rel=1e-3)
+
+
+def test_steer_missing_file_fails(tmp_path, monkeypatch, capsys):
+    write_steer(tmp_path, 10e-9, rise_dip=0.03, fall_dip=0.02, tail=2e-6)
+    code, figures, log = run_main("steer", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "steer_long.dat" in log
