@@ -39,7 +39,8 @@ check: test signoff
 	@cat signoff/pending
 
 plots:
-	$(PYTHON) doc/plots/plot_conversion.py
+	signoff sim signoff/tac.toml steer --corner tt --out build/signoff/plot-steer
+	PYTHONPATH=. $(PYTHON) doc/plots/plot_conversion.py
 
 clean:
 	rm -rf build

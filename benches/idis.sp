@@ -19,8 +19,7 @@ Xsteer vdd 0 src chg chg_b cap rep tac_steer
 Vrst rstcap 0 0
 Xcap 0 cap rep rstcap tac_cap
 Vdis dis 0 {vdd}
-Vdisb dis_b 0 0
-Xidis vdd 0 ndis vcasn rng dis dis_b cap rep tac_idis
+Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 
 * capacitor held at the replica plus an offset
 Ehold cap offset rep 0 1

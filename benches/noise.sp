@@ -15,10 +15,9 @@ Vchgb chg_b 0 0
 Xisrc vdd 0 pbias vxref rng src vgc vgc tac_isrc
 Xsteer vdd 0 src chg chg_b cap rep tac_steer
 Vdis dis 0 0
-Vdisb dis_b 0 {vdd}
 Vrst rstcap 0 0
 Xcap 0 cap rep rstcap tac_cap
-Xidis vdd 0 ndis vcasn rng dis dis_b cap rep tac_idis
+Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 Vsense cap held 0
 Vheld held 0 0.75
 Hsense sense 0 Vsense 1
@@ -48,7 +47,6 @@ wrdata noise_charge.dat density
 alter vchg dc = 0
 alter vchgb dc = $supply_volts
 alter vdis dc = $supply_volts
-alter vdisb dc = 0
 op
 let idis = -i(vsense)
 echo "discharge_current = $&idis" >> noise.par

@@ -17,10 +17,9 @@ Vchgb chg_b 0 0
 Xisrc vdd 0 pbias vxref rng src amp gate tac_isrc
 Xsteer vdd 0 src chg chg_b cap rep tac_steer
 Vdis dis 0 0
-Vdisb dis_b 0 {vdd}
 Vrst rstcap 0 0
 Xcap 0 cap rep rstcap tac_cap
-Xidis vdd 0 ndis vcasn rng dis dis_b cap rep tac_idis
+Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 Vcap cap 0 {cap_level}
 
 * loop break

@@ -15,10 +15,9 @@ Rchgb chg_b 0 1k
 Xisrc vdd 0 pbias vxref rng src vgc vgc tac_isrc
 Xsteer vdd 0 src chg chg_b cap rep tac_steer
 Rdis dis 0 1k
-Rdisb vdd dis_b 1k
 Rrst rstcap 0 1k
 Xcap 0 cap rep rstcap tac_cap
-Xidis vdd 0 ndis vcasn rng dis dis_b cap rep tac_idis
+Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 Xcomp vdd 0 nbias cap rep trip tac_comp
 Vcap cap 0 0.75
 

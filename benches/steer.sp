@@ -24,12 +24,11 @@ Vrst rst_src 0 pwl(0 {vdd} 19.9n {vdd} 20n 0)
 Rrst rst_src rstcap 1k
 Xcap 0 cap rep rstcap tac_cap
 Vdis dis 0 0
-Vdisb dis_b 0 {vdd}
-Xidis vdd 0 ndis vcasn rng dis dis_b cap rep tac_idis
+Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 Xcomp vdd 0 nbias cap rep trip tac_comp
 
 .save v(chg) @m.xsteer.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xsteer.xmsr.msky130_fd_pr__pfet_01v8[id]
-+ @m.xisrc.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xisrc.xmc.msky130_fd_pr__pfet_01v8_lvt[id] v(src) v(cap) v(rep)
 
 .control
 set wr_singlescale
@@ -43,10 +42,13 @@ foreach charge 6.25n 12.5n
   let irep = @m.xsteer.xmsr.msky130_fd_pr__pfet_01v8[id]
   let isrc = @m.xisrc.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
   let chg = v(chg)
+  let src = v(src)
+  let cap = v(cap)
+  let rep = v(rep)
   if index = 0
-    wrdata steer_short.dat chg icap irep isrc
+    wrdata steer_short.dat chg icap irep isrc src cap rep
   else
-    wrdata steer_long.dat chg icap irep isrc
+    wrdata steer_long.dat chg icap irep isrc src cap rep
   end
   destroy all
   let index = index + 1

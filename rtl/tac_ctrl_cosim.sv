@@ -2,7 +2,7 @@
 
 module tac_ctrl_cosim (
     input  logic [4:0]  inputs,
-    output logic [12:0] outputs
+    output logic [11:0] outputs
 );
 
     logic       clk;
@@ -18,7 +18,7 @@ module tac_ctrl_cosim (
 
     // Keep these two lines in step with the bridge lists in spice/tac_ctrl.spice
     assign {clk, rst_n, rng, stop, trip} = inputs;
-    assign outputs = {dis, ~dis, arm, rst_req, code, valid};
+    assign outputs = {dis, arm, rst_req, code, valid};
 
     tac_ctrl control (
         .clk     (clk),

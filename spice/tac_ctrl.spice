@@ -3,10 +3,10 @@
 * Bus order follows the concatenations in rtl/tac_ctrl_cosim.sv. d_cosim maps
 * the first node of a bridge list to the top bit of the bus, so the lists read
 * inputs[4:0] = {clk rst_n rng stop trip} and
-* outputs[12:0] = {dis dis_b arm rst_req code7..code0 valid}.
+* outputs[11:0] = {dis arm rst_req code7..code0 valid}.
 * The library is built by `make cosim` and $ROOT is the project root.
 
-.subckt tac_ctrl vdd vss clk rst_n rng stop trip dis dis_b arm rst_req
+.subckt tac_ctrl vdd vss clk rst_n rng stop trip dis arm rst_req
 + code0 code1 code2 code3 code4 code5 code6 code7 valid
 
 * Input bridge
@@ -14,17 +14,16 @@ ain [clk rst_n rng stop trip] [d_clk d_rst_n d_rng d_stop d_trip] tac_ctrl_in
 
 * Control logic
 alogic [d_clk d_rst_n d_rng d_stop d_trip]
-+ [d_dis d_dis_b d_arm d_rst_req d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
++ [d_dis d_arm d_rst_req d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
 + tac_ctrl_logic
 
 * Output bridge
-aout [d_dis d_dis_b d_arm d_rst_req d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
-+ [b_dis b_dis_b b_arm b_rst_req b_code7 b_code6 b_code5 b_code4 b_code3 b_code2 b_code1 b_code0 b_valid]
+aout [d_dis d_arm d_rst_req d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
++ [b_dis b_arm b_rst_req b_code7 b_code6 b_code5 b_code4 b_code3 b_code2 b_code1 b_code0 b_valid]
 + tac_ctrl_out
 
 * Switch drivers
 xdis     b_dis     vss vss vdd vdd dis     sky130_fd_sc_hd__buf_2  $ drives the discharge steering gates
-xdis_b   b_dis_b   vss vss vdd vdd dis_b   sky130_fd_sc_hd__buf_2  $ same cell as dis so both edges match
 xarm     b_arm     vss vss vdd vdd arm     sky130_fd_sc_hd__buf_2  $ one flip-flop D input in the window
 xrst_req b_rst_req vss vss vdd vdd rst_req sky130_fd_sc_hd__buf_2  $ the window's reset gate
 

@@ -1,6 +1,6 @@
 * TAC discharge source
 * Diffusion: ad/as = 0.29 um x W, pd/ps = 2 (W + 0.29).
-.subckt tac_idis vdd vss nbias vcasn rng dis dis_b cap rep
+.subckt tac_idis vdd vss nbias vcasn rng dis cap rep
 
 * discharge units, 125 nA each
 * two 2.4/13.5 devices in series act as one 2.4/27 device of 65 um2, since one kit device stops at L = 20 um
@@ -35,6 +35,9 @@ XMP3 vdd rng_b k3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.
 XMP4 vdd rng_b k4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * steering pair
+* dis_b is made here, so one side always conducts, also while the control is still in reset
+XMI3 dis_b dis vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMI4 dis_b dis vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dis takes the current from the capacitor, dis_b from the replica, so the units never switch off
 XMSC cap dis dout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSR rep dis_b dout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -336,6 +336,62 @@ def post_noise(folder, log):
     ]
 
 
+def convert(waves, trigger, following, vdd):
+    time = waves["time"]
+    edges = interval.clock_edges(time, waves["clk"], vdd)
+    length, _, period = interval.spec_interval(edges, trigger)
+    rise, fall = codes.first_valid(codes.valid_pulses(time, waves["valid"], vdd), trigger, following)
+    code = codes.read_bus(time, [waves[name] for name in CODE_COLUMNS], (rise + fall) / 2, vdd)
+    return code, length, period
+
+
+def post_settle(folder, log):
+    vdd = supply()
+    log("reading settle.dat")
+    waves = read_wrdata(folder / "settle.dat", ["trig", "clk", "valid", *CODE_COLUMNS])
+    found = interval.triggers(waves["time"], waves["trig"], vdd)
+    if found.size != 2:
+        raise MeasurementError(f"expected 2 triggers, found {found.size}")
+
+    # Compare the first code after the range change with a settled one
+    first, first_length, period = convert(waves, found[0], found[1], vdd)
+    settled, settled_length, _ = convert(waves, found[1], None, vdd)
+    expected = interval.ideal_code(first_length, period) - interval.ideal_code(settled_length, period)
+    log(f"first code {first}, settled code {settled}")
+    return [
+        ("code_first", first),
+        ("code_settled", settled),
+        ("range_change_error", first - settled - expected),
+    ]
+
+
+def post_discard(folder, log):
+    vdd = supply()
+    log("reading discard.dat")
+    waves = read_wrdata(folder / "discard.dat", ["trig", "clk", "valid", "stop", *CODE_COLUMNS])
+    time = waves["time"]
+    found = interval.triggers(time, waves["trig"], vdd)
+    if found.size < 2:
+        raise MeasurementError(f"expected an early and a last trigger, found {found.size}")
+    early, last = found[0], found[-1]
+
+    # Count what the early triggers left between the first trigger and the last one
+    stops = crossings(time, waves["stop"], vdd / 2, "rise")
+    valids = crossings(time, waves["valid"], vdd / 2, "rise")
+    early_stops = int(np.count_nonzero((stops > early) & (stops < last)))
+    early_valids = int(np.count_nonzero((valids > early) & (valids < last)))
+    log(f"{found.size - 1} early triggers, {early_stops} stops, {early_valids} valid pulses before the last")
+
+    code, length, period = convert(waves, last, None, vdd)
+    return [
+        ("early_triggers", int(found.size - 1)),
+        ("early_stops", early_stops),
+        ("early_valids", early_valids),
+        ("code", code),
+        ("code_error", codes.code_error(code, length, period)),
+    ]
+
+
 BENCHES = {
     "tac": post_tac,
     "inl": post_inl,
@@ -344,6 +400,8 @@ BENCHES = {
     "window": post_window,
     "steer": post_steer,
     "noise": post_noise,
+    "settle": post_settle,
+    "discard": post_discard,
 }
 
 

@@ -22,7 +22,6 @@ DELAYS = (
     "arm_fall_delay",
     "dis_rise_delay",
     "dis_fall_delay",
-    "dis_b_fall_delay",
     "rst_req_fall_delay",
     "rst_req_rise_delay",
 )

@@ -474,3 +474,86 @@ def test_steer_missing_file_fails(tmp_path, monkeypatch, capsys):
     write_steer(tmp_path, 10e-9, rise_dip=0.03, fall_dip=0.02, tail=2e-6)
     code, figures, log = run_main("steer", tmp_path, monkeypatch, capsys)
     assert code != 0 and figures == {} and "steer_long.dat" in log
+
+
+# settle bench
+
+def write_settle(folder, first_code=120, settled_code=121, triggers=2):
+    edges = 2e-9 + T0 * np.arange(800)
+    first = edges[150] + 8.5 * T0 / 16
+    second = edges[450] + 8.5 * T0 / 16
+    moments = [first, second][:triggers]
+    columns = {
+        "trig": digital(sum(([when, when + 3e-9] for when in moments), [])),
+        "clk": clock_wave(edges, T0),
+        "valid": digital([first + 1.3e-6, first + 1.3e-6 + T0, second + 1.3e-6, second + 1.3e-6 + T0]),
+        **bus_waves([(first + 1.3e-6, first_code), (second + 1.3e-6, settled_code)]),
+    }
+    write_wrdata(folder / "settle.dat", 4.9e-6, columns)
+
+
+def test_settle_difference_sign(tmp_path):
+    write_settle(tmp_path, first_code=118, settled_code=121)
+    code, figures, log = run_post("settle", tmp_path)
+    assert code == 0, log
+    assert figures["code_first"] == 118 and figures["code_settled"] == 121
+    assert figures["range_change_error"] == -3
+    write_settle(tmp_path, first_code=124, settled_code=121)
+    _, figures, _ = run_post("settle", tmp_path)
+    assert figures["range_change_error"] == 3
+
+
+def test_settle_needs_two_triggers(tmp_path):
+    write_settle(tmp_path, triggers=1)
+    code, figures, log = run_post("settle", tmp_path)
+    assert code == 1 and figures == {} and "2 triggers" in log
+
+
+# discard bench
+
+def write_discard(folder, early_valid=False, early_stop=True):
+    edges = 2e-9 + T0 * np.arange(400)
+    early = edges[7] + 1e-9
+    last = edges[40] + 8.5 * T0 / 16
+    rise = last + 1.3e-6
+    stop_edges = [edges[9] + 3e-10, edges[11] + 3e-10] if early_stop else []
+    stop_edges += [edges[42] + 3e-10, edges[44] + 3e-10]
+    valid_edges = ([edges[20], edges[21]] if early_valid else []) + [rise, rise + T0]
+    columns = {
+        "trig": digital([early, early + 3e-9, last, last + 3e-9]),
+        "clk": clock_wave(edges, T0),
+        "valid": digital(valid_edges),
+        "stop": digital(stop_edges),
+        **bus_waves([(rise, 133)]),
+    }
+    write_wrdata(folder / "discard.dat", 2.4e-6, columns)
+
+
+def test_discard_clean(tmp_path):
+    write_discard(tmp_path)
+    code, figures, log = run_post("discard", tmp_path)
+    assert code == 0, log
+    assert figures["early_triggers"] == 1
+    assert figures["early_stops"] == 1 and figures["early_valids"] == 0
+    assert figures["code"] == 133
+
+
+def test_discard_counts_a_false_conversion(tmp_path):
+    write_discard(tmp_path, early_valid=True)
+    _, figures, _ = run_post("discard", tmp_path)
+    assert figures["early_valids"] == 1
+
+
+def test_discard_sees_a_missing_stop(tmp_path):
+    write_discard(tmp_path, early_stop=False)
+    _, figures, _ = run_post("discard", tmp_path)
+    assert figures["early_stops"] == 0
+
+
+def test_discard_missing_column_fails(tmp_path):
+    write_discard(tmp_path)
+    path = tmp_path / "discard.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join([lines[0].replace("stop", "stopx")] + lines[1:]) + "\n")
+    code, figures, log = run_post("discard", tmp_path)
+    assert code == 1 and figures == {} and "stop" in log

@@ -28,12 +28,11 @@ rstop stop_src stop 1k
 vtrip trip_src 0 pulse(0 {vdd} 741.7n 100p 100p 100n 1)
 rtrip trip_src trip 1k
 
-xctrl vdd vss clk rst_n rng stop trip dis dis_b arm rst_req
+xctrl vdd vss clk rst_n rng stop trip dis arm rst_req
 + code0 code1 code2 code3 code4 code5 code6 code7 valid tac_ctrl
 
 * Loads like a kit gate each
 cdis dis vss 5f
-cdis_b dis_b vss 5f
 carm arm vss 5f
 crst_req rst_req vss 5f
 
@@ -47,7 +46,6 @@ crst_req rst_req vss 5f
 .meas tran arm_fall_delay trig v(clk) val={0.5*vdd} rise=16 targ v(arm) val={0.5*vdd} fall=1
 .meas tran dis_rise_delay trig v(clk) val={0.5*vdd} rise=21 targ v(dis) val={0.5*vdd} rise=1
 .meas tran dis_fall_delay trig v(clk) val={0.5*vdd} rise=122 targ v(dis) val={0.5*vdd} fall=1
-.meas tran dis_b_fall_delay trig v(clk) val={0.5*vdd} rise=21 targ v(dis_b) val={0.5*vdd} fall=1
 .meas tran rst_req_fall_delay trig v(clk) val={0.5*vdd} rise=8 targ v(rst_req) val={0.5*vdd} fall=1
 .meas tran rst_req_rise_delay trig v(clk) val={0.5*vdd} rise=122 targ v(rst_req) val={0.5*vdd} rise=2
 

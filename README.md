@@ -1,0 +1,168 @@
+# circa-stamp
+
+circa-stamp is a time-to-amplitude converter channel with Wilkinson single-slope read-out on SKY130.
+It is the fine-time stage under a SPAD matrix in a TOF-PET detector. A photon trigger starts a 64 uA
+charge current into a 1.6 pF MIM capacitor, and the second clock edge after the trigger stops it. A
+current 128 times smaller then ramps the capacitor back to its start level while a counter runs on
+the same clock, so the interval is stretched 128 times and read out as an 8-bit code.
+
+The charge source is never switched off. It is steered either into the capacitor or into a
+diode-connected nfet_01v8_lvt replica that sits at the reset level, so its regulated cascode never
+collapses and every charge starts from a settled current. The discharge source is steered the same
+way between the capacitor and the replica.
+
+| Range | Clock | Full scale | Charge | Discharge | LSB |
+|---|---|---|---|---|---|
+| 0 (rng low) | 160 MHz | 12.5 ns | 64 uA | 0.5 uA | 48.8 ps |
+| 1 (rng high) | 40 MHz | 50 ns | 16 uA | 0.125 uA | 195 ps |
+
+The measured interval lies in the upper half of the range (T to 2T). The code is the count of ramp
+clock edges less a pedestal of 64, so intervals from T to 2T land near codes 64 to 192.
+
+## Block diagram
+
+```
+ trig ──►┌────────────┐ chg ┌──────────┐ src ┌──────────┐
+ clk ───►│ tac_window │────►│tac_steer │◄────│ tac_isrc │◄── pbias, vxref, rng
+ arm ───►│ kit cells  │     │ PMOS pair│     │ 4 x 16 uA│
+ rst_req►│            │     └─┬──────┬─┘     └──────────┘
+ rst_n ─►│            │       │cap   │rep (lvt replica load)
+         └─┬────────┬─┘   ┌───┴──────┴───┐   ┌──────────┐
+      stop │  rstcap└────►│ tac_cap      │◄──│ tac_idis │◄── ndis, vcasn, rng, dis
+           │              │ 1.6 pF + rst │   │4 x 125 nA│
+           │              └───┬──────┬───┘   └──────────┘
+           │               cap│      │rep
+           │              ┌───┴──────┴───┐
+           │              │ tac_comp     │── trip
+           │              └──────────────┘     │
+           ▼                                   ▼
+ ┌──────────────────────────────────────────────────────┐
+ │ tac_ctrl (SystemVerilog, d_cosim with Verilator)      │──► code[7:0], valid
+ └──────────────────────────────────────────────────────┘
+ ibias ──► tac_bias ──► pbias, vxref, nbias, ndis, vcasn
+```
+
+RESULTS_TABLE
+
+## Using it
+
+You need ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Python 3 with numpy, scipy,
+pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends
+`SIGNOFF OPEN` has items that still stand in `signoff/pending`.
+
+The two commands you will use most:
+
+| Command | What it does |
+|---|---|
+| `make tac` | Builds the control and runs one range-0 conversion at 1.5 clock periods on the typical corner, printing the code |
+| `make check` | Runs the tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
+
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make tac CORNER=ss TEMP=0 RANGE=0` | One conversion at another corner (tt, ss or ff), temperature and range |
+| `make sweep RANGE=1` | The end-of-charge voltage at 16 trigger phases with its INL, then the four full conversions of each range with their codes and conversion times |
+| `make cosim` | Builds the control's co-simulation library into build/cosim |
+| `make synth-check` | Synthesises the control with Yosys |
+| `make plots` | Reruns the steering bench and redraws doc/plots/steering.png |
+| `make test` | Runs the pytest suite |
+
+`.ci/run` installs what is missing, builds everything from source and calls `make check`.
+
+## Blocks
+
+Each block is a hand-written SPICE subcircuit in spice/, with the reason for each size beside the
+device. tac_core and tac_channel are hierarchy files that the benches include.
+
+| Block | Contents |
+|---|---|
+| tac_bias | 8 uA input diode, pbias diode at half a charge unit with 13 pF of MOS capacitance, vxref from a poly resistor, nbias for the comparator, a 0.5 uA discharge reference into four unit stacks, vcasn |
+| tac_isrc | four separate 50/2.8 PMOS units of 16 uA, drain switches that dump three units to vss in range 1, one lvt cascode regulated to vxref by a follower-shifted PMOS amplifier |
+| tac_steer | regular-Vth PMOS pair with make-before-break drivers, lvt replica diode (60/0.4) |
+| tac_cap | four 14x14 um cap_mim_m3_1 units (1.62 pF), NMOS reset switch to the replica |
+| tac_idis | four 125 nA units, each two 2.4/13.5 NMOS in series under a weak-inversion cascode, range switches above the cascodes, NMOS steering pair |
+| tac_comp | two-stage comparator with an lvt PMOS pair, kit inverter on the output |
+| tac_window | trigger flip-flop, FF1 on a replica of its clock-to-output path, FF2 on the clock, clock gate, reset request, all sky130_fd_sc_hd cells |
+| tac_ctrl | rtl/tac_ctrl.sv in ngspice through d_cosim, one bridge card with levels from vdd, kit buffers on the outputs |
+
+The range switches keep every unit of both sources biased and dump the unused ones at their drains,
+so a change of range does not disturb pbias or the discharge bias. The regulation loop of the charge
+source closes outside tac_isrc (vgc_amp to vgc), so the stability bench can break it.
+
+## Conversion control
+
+The control (rtl/tac_ctrl.sv) is synthesisable SystemVerilog. It sequences the charge, hold and
+ramp of one conversion, counts clock edges during the ramp and drives the reset request of the
+window. It never sees the trigger itself, only the window's stop.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | System clock (160 MHz in range 0, 40 MHz in range 1) |
+| rst_n | in | Asynchronous reset, active low |
+| rng | in | Range select, synchronised by two flip-flops |
+| stop | in | End of charge from the window, sampled on clk |
+| trip | in | Comparator output, synchronised by two flip-flops |
+| dis | out | Discharge steering, high only in RAMP (tac_idis makes its own complement) |
+| arm | out | Arms the window's trigger flip-flop |
+| rst_req | out | Closes the capacitor reset switch |
+| code[7:0] | out | Count less 64, clamped to 0..255, held until the next conversion |
+| valid | out | One-cycle pulse when a new code is out |
+
+| State | Lasts | Outputs |
+|---|---|---|
+| ARMED | until stop is sampled high | arm high |
+| CHARGE | one cycle, from the first stop sample | all low |
+| HOLD | 4 cycles | all low |
+| RAMP | until the synchronised trip, or count 511 | dis high |
+| DONE | 2 cycles | rst_req high, valid in the first cycle |
+| SETTLE | 4 cycles with stop low, 128 after a range change | rst_req high |
+
+The control cannot observe the charge, so CHARGE begins at the first stop sample, after the window
+has ended the charge, and absorbs the second sample of the window's two-cycle stop. A count of 511
+ends the ramp with code 255 and a valid pulse.
+
+A stop whose first sample falls within three edges of the edge that raised arm is discarded, because
+that trigger may have met the arming edge. The control then drops arm, closes the reset and waits
+in SETTLE, with no code and no valid. SETTLE counts only cycles with stop low, so the control never
+re-arms while stop is high. When the synchronised rng changes, in any state, the conversion is
+aborted without valid and SETTLE lasts 128 cycles of the new clock. The range found just after
+reset is taken as applied, so a release in range 1 needs no range settle.
+
+In ngspice the logic is two-state. Hold rst_n low across at least one clock edge, because a reset
+that is low from the start is applied only at the first edge. The bridges switch at 0.3 and 0.7 of
+vdd and drive 0 to vdd with 10 ps delays, and each output reaches its pin through a kit buf_2.
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/. Python in tac/ measures what the decks write
+(`python3 -m tac.post BENCH`, run by signoff after each run). Every code is judged against the
+specification's interval, from the trigger to the second rising clock edge after it.
+
+| Bench | Prints |
+|---|---|
+| tac | code, interval_ns, code_error, tconv_us, power_mw |
+| inl | inl_lsb over 16 phases of range 0, gain and held voltages |
+| conv | four codes a range, code_step_min, slope_ratio, tconv_r0_us, tconv_r1_us (range 1 first, then range 0 right after the range settle) |
+| noise | sigma_t_ps, an estimate from .noise (ngspice has no periodic noise analysis), with each source and the flicker limit it uses |
+| stab | pm_deg, the worst of both ranges and both ends of the ramp |
+| startup | settle_us after a 1 us supply ramp |
+| window | decision band and boundary as the trigger steps across an edge in 10 ps steps |
+| idis | discharge current with the capacitor at the replica level and 0.5 V above, both ranges |
+| steer | source current step at each steering edge, charge delivered in the end-of-charge crossing at the shortest and longest interval |
+
+Kit standard cells are simulated from the kit's own transistor netlists, which carry no junction
+areas. Every device of the project's own blocks has its areas and perimeters, and the nets between
+blocks carry estimated wire loads.
+
+## Simulation time
+
+SIMULATION_TIME
+
+## Documents
+
+- doc/design_review.rst: the review findings, their fixes and what covers them
+- doc/failures.rst: design failures met on the way, with cause and fix
+- doc/plots/steering.png: one full-scale charge, with the source current into the capacitor and
+  into the replica, the common node, the capacitor and the replica
