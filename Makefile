@@ -15,7 +15,7 @@ temperature = $(if $(TEMP),--at temp=$(TEMP))
 
 include mk/cosim.mk
 
-.PHONY: all tac sweep check test signoff plots clean
+.PHONY: all tac sweep check test signoff review plots clean
 
 all: cosim
 
@@ -34,7 +34,11 @@ test: cosim
 signoff: cosim
 	@for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config || exit 1; done
 
-check: test signoff
+# review runs that print figures but hold no row
+review: cosim
+	signoff sim signoff/tac.toml window idis steer --corner tt,ss_cold,ff_hot --out build/signoff/review
+
+check: test signoff review
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -2,15 +2,15 @@ TAC full conversions, range 1 then range 0
 .include ../spice/tac_channel.spice
 
 * Four phases a range, (k + 0.5) T/16 after a clock edge for k = 0, 5, 10, 15.
-* Each conversion gets a slot of 128 t/T + 60 cycles, so the control is armed
-* a few tens of cycles before the next trigger at every corner. The first
+* Each conversion gets a slot of 128 t/T + 45 cycles, so the control is armed
+* about twenty cycles before the next trigger. The first
 * range-0 trigger follows the control's range settle.
 .param period_slow=25n
 .param period_fast=6.25n
 .param first_slow={10*period_slow}
-.param switch_time={first_slow + 1018*period_slow + 17n}
+.param switch_time={first_slow + 948*period_slow + 17n}
 .param first_fast={switch_time - 17n + 140*period_fast}
-.param stop_time={first_fast + 1018*period_fast}
+.param stop_time={first_fast + 948*period_fast}
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -26,20 +26,20 @@ Rclk clk_src clk 1k
 Vtrig trig_src 0 pwl(
 + {first_slow + 0*period_slow + 0.5*period_slow/16} 0 {first_slow + 0*period_slow + 0.5*period_slow/16 + 100p} {vdd}
 + {first_slow + 0*period_slow + 0.5*period_slow/16 + 3n} {vdd} {first_slow + 0*period_slow + 0.5*period_slow/16 + 3.1n} 0
-+ {first_slow + 312*period_slow + 5.5*period_slow/16} 0 {first_slow + 312*period_slow + 5.5*period_slow/16 + 100p} {vdd}
-+ {first_slow + 312*period_slow + 5.5*period_slow/16 + 3n} {vdd} {first_slow + 312*period_slow + 5.5*period_slow/16 + 3.1n} 0
-+ {first_slow + 584*period_slow + 10.5*period_slow/16} 0 {first_slow + 584*period_slow + 10.5*period_slow/16 + 100p} {vdd}
-+ {first_slow + 584*period_slow + 10.5*period_slow/16 + 3n} {vdd} {first_slow + 584*period_slow + 10.5*period_slow/16 + 3.1n} 0
-+ {first_slow + 816*period_slow + 15.5*period_slow/16} 0 {first_slow + 816*period_slow + 15.5*period_slow/16 + 100p} {vdd}
-+ {first_slow + 816*period_slow + 15.5*period_slow/16 + 3n} {vdd} {first_slow + 816*period_slow + 15.5*period_slow/16 + 3.1n} 0
++ {first_slow + 297*period_slow + 5.5*period_slow/16} 0 {first_slow + 297*period_slow + 5.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 297*period_slow + 5.5*period_slow/16 + 3n} {vdd} {first_slow + 297*period_slow + 5.5*period_slow/16 + 3.1n} 0
++ {first_slow + 554*period_slow + 10.5*period_slow/16} 0 {first_slow + 554*period_slow + 10.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 554*period_slow + 10.5*period_slow/16 + 3n} {vdd} {first_slow + 554*period_slow + 10.5*period_slow/16 + 3.1n} 0
++ {first_slow + 771*period_slow + 15.5*period_slow/16} 0 {first_slow + 771*period_slow + 15.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 771*period_slow + 15.5*period_slow/16 + 3n} {vdd} {first_slow + 771*period_slow + 15.5*period_slow/16 + 3.1n} 0
 + {first_fast + 0*period_fast + 0.5*period_fast/16} 0 {first_fast + 0*period_fast + 0.5*period_fast/16 + 100p} {vdd}
 + {first_fast + 0*period_fast + 0.5*period_fast/16 + 3n} {vdd} {first_fast + 0*period_fast + 0.5*period_fast/16 + 3.1n} 0
-+ {first_fast + 312*period_fast + 5.5*period_fast/16} 0 {first_fast + 312*period_fast + 5.5*period_fast/16 + 100p} {vdd}
-+ {first_fast + 312*period_fast + 5.5*period_fast/16 + 3n} {vdd} {first_fast + 312*period_fast + 5.5*period_fast/16 + 3.1n} 0
-+ {first_fast + 584*period_fast + 10.5*period_fast/16} 0 {first_fast + 584*period_fast + 10.5*period_fast/16 + 100p} {vdd}
-+ {first_fast + 584*period_fast + 10.5*period_fast/16 + 3n} {vdd} {first_fast + 584*period_fast + 10.5*period_fast/16 + 3.1n} 0
-+ {first_fast + 816*period_fast + 15.5*period_fast/16} 0 {first_fast + 816*period_fast + 15.5*period_fast/16 + 100p} {vdd}
-+ {first_fast + 816*period_fast + 15.5*period_fast/16 + 3n} {vdd} {first_fast + 816*period_fast + 15.5*period_fast/16 + 3.1n} 0)
++ {first_fast + 297*period_fast + 5.5*period_fast/16} 0 {first_fast + 297*period_fast + 5.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 297*period_fast + 5.5*period_fast/16 + 3n} {vdd} {first_fast + 297*period_fast + 5.5*period_fast/16 + 3.1n} 0
++ {first_fast + 554*period_fast + 10.5*period_fast/16} 0 {first_fast + 554*period_fast + 10.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 554*period_fast + 10.5*period_fast/16 + 3n} {vdd} {first_fast + 554*period_fast + 10.5*period_fast/16 + 3.1n} 0
++ {first_fast + 771*period_fast + 15.5*period_fast/16} 0 {first_fast + 771*period_fast + 15.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 771*period_fast + 15.5*period_fast/16 + 3n} {vdd} {first_fast + 771*period_fast + 15.5*period_fast/16 + 3.1n} 0)
 Rtrig trig_src trig 1k
 
 * range 1 first, then range 0 at the clock switch
@@ -62,7 +62,7 @@ Cl7 code7 0 10f
 Clv valid 0 10f
 
 .save v(trig) v(clk) v(valid) v(rng) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-.tran 0.5n {stop_time}
+.tran 1n {stop_time}
 
 .control
 run

@@ -1,11 +1,10 @@
 TAC window sequence check at tt
 
 * Kit models and cells
-* The window path is relative to the project root, so run the deck from there
-* (ngspice -b tests/cases/window_sequence.sp).
+* tests/test_window.py fills in $ROOT, as signoff does for benches.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include spice/tac_window.spice
+.include $ROOT/spice/tac_window.spice
 .param vdd=1.8
 .temp 27
 
