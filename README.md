@@ -42,7 +42,46 @@ clock edges less a pedestal of 64, so intervals from T to 2T land near codes 64 
  ibias ──► tac_bias ──► pbias, vxref, nbias, ndis, vcasn
 ```
 
-RESULTS_TABLE
+## Results
+
+The table is the specification table of `signoff run signoff/tac.toml` on this tree (run on
+2026-12-19, 39 minutes on 8 cores). Every figure comes from the schematic, with junction areas and
+estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low MIM) and ff_hot
+(1.98 V, 70 C, high MIM), and with 10 fixed-seed mismatch samples at tt. Rows that are not measured
+belong to parts not built yet and stand in signoff/pending. The run ended SIGNOFF OPEN: nothing is
+signed off until the layout, the model, the control's flow and the planted faults exist.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Code error of one range-0 conversion at 1.5 clock periods, typical | at least -16, at most 16 | 7 | LSB | tt | 7 | 7 | met on the schematic |
+| Code error of one range-0 conversion at 1.5 clock periods | at least -40, at most 40 | 10 | LSB | ff_hot | 7 | 10 | met on the schematic |
+| Analog channel power, range 0, 1.8 V, 27 C | at most 0.6 | 0.22644 | mW | tt | 0.22644 | 0.22644 | met on the schematic |
+| INL, range 0, end-of-charge voltage, gain and offset fitted, no trim | at most 2 | 0.46043 | LSB | ss_cold | 0.11447 | 0.46043 | met on the schematic |
+| INL, range 0, end-of-charge voltage (stretch) | at most 0.5 | 0.46043 | LSB | ss_cold | 0.11447 | 0.46043 | met on the schematic (stretch) |
+| Smallest code step between the four full conversions, both ranges | at least 1 | 38 | LSB | ss_cold | 38 | 40 | met on the schematic |
+| Code slope ratio, range 0 over range 1, no trim | at least 3.88, at most 4.12 | 3.9695 |  | ss_cold | 3.9695 | 4.0198 | met on the schematic |
+| Code slope ratio, range 0 over range 1, fixed-seed mismatch | at least 3.88, at most 4.12 | 3.9312 |  | tt sample 3 | 3.9312 | 4.0432 | met on the schematic |
+| Full-scale conversion time, range 0 | at most 2 | 1.6999 | us | ff_hot | 1.6687 | 1.6999 | met on the schematic |
+| Full-scale conversion time, range 1 | at most 7.5 | 6.6243 | us | ff_hot | 6.5494 | 6.6243 | met on the schematic |
+| Input-referred timing noise, range 0, estimate from .noise | at most 15 | 8.542 | ps | tt | 8.542 | 8.542 | met on the schematic |
+| Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp | at least 45 | 90.839 | deg | ss_cold | 90.839 | 92.295 | met on the schematic |
+| Supply ramp to charge current within 1% of final | at most 2 | 1.6763 | us | tt | 1.6551 | 1.6763 | met on the schematic |
+| Model against transistors, four full conversions in each range | at most 1 |  | LSB |  |  |  | not measured |
+| DNL on the model (stretch) | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |
+| Self-checking control bench around the model | at most 0 |  |  |  |  |  | not measured |
+| Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
+| First range-0 code after a change from range 1, against a settled code at the same interval | at least -1, at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
+| Valid pulses from a trigger in the first cycle after arming | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| Stops raised by the trigger in the arming cycle, so the discard case really ran | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+
+Power is taken from the whole vdd current, kit cells and output buffers included, from the trigger
+to valid. Noise is an estimate from .noise (8.5 ps: 5.6 ps from the charge source over 12.5 ns, 2.0 ps
+from the discharge source over the ramp, 6.1 ps from the comparator, 1.3 ps of reset kT/C, with flicker
+integrated down to 0.61 MHz, the inverse of the time from the reset opening to the end of a
+full-scale ramp).
 
 ## Using it
 
@@ -158,7 +197,14 @@ blocks carry estimated wire loads.
 
 ## Simulation time
 
-SIMULATION_TIME
+One full-scale range-0 conversion simulates in about 2.5 minutes, and the conv bench (30.75 us
+of transient, eight conversions and a range change) in about 17 minutes. That is about 32 s of wall
+time per simulated microsecond on one core while eight runs share the machine (conv at tt in the
+results run). The window gates its own clock through the ramp, because its flip-flops toggling on
+every edge made the first runs five times slower. `signoff run` took 39 minutes on 8 cores, most of
+it the 13 conv runs (three corners and ten mismatch samples). `make check` adds about 3 minutes of
+pytest and cosim build and a few minutes of review runs, so CI takes about 45 minutes, over the 30
+minutes aimed at.
 
 ## Documents
 
