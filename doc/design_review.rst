@@ -5,6 +5,8 @@ The plan of the channel was reviewed before any circuit existed, and again later
 plan against the specification. The table keeps each fault that was shown with a failing case, how
 severe it is, the fix now in the design, and the bench or test that covers it. A row that says
 "not yet" names the part that is still to be built, and the same part stands in signoff/pending.
+The window, idis and steer benches hold no row. `make review` runs them at the three corners as
+part of `make check`, and their figures are printed but not judged.
 
 First review
 ------------
@@ -64,8 +66,9 @@ First review
    * - 8
      - pbias noise on 1 pF of unit gates alone gave about 11 ps.
      - serious
-     - About 15 pF of MOS capacitance on pbias and long bias devices. The noise post script states
-       its flicker limit.
+     - About 16 pF on pbias (13 pF of MOS capacitance and the unit gates), NMOS bias devices 8 um
+       long. The PMOS bias devices keep the charge units' 2.8 um so that the mirror ratios hold. The
+       noise post script states its flicker limit.
      - noise row; startup row.
    * - 9
      - A trigger soon after a range change charged several percent low.
@@ -121,3 +124,54 @@ Second review
      - discard bench with the real window, whose trigger is the channel's own arm delayed by 1 ns,
        and its rows discard (no valid from the early trigger) and discard_exercised (the early
        trigger did raise stop); tests/ctrl_tb.sv discard cases.
+
+Review runs
+-----------
+
+Figures printed by `make review` in the clean-clone CI run of 2026-12-20 (schematic, no row holds
+them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Window decision band (ps)
+     - 20
+     - 20
+     - 30
+   * - Window boundary after the edge (ps)
+     - 17
+     - 17
+     - 27
+   * - Trigger to chg (ps)
+     - 521
+     - 845
+     - 407
+   * - Discharge, range 0, capacitor at the replica (nA)
+     - 498
+     - 495
+     - 489
+   * - Discharge sag over the ramp, range 0 (%)
+     - 0.34
+     - 0.14
+     - 1.05
+   * - Discharge ratio, range 0 over range 1
+     - 4.002
+     - 4.002
+     - 3.951
+   * - Largest source step at a steering edge (%)
+     - 5.1
+     - 13.4
+     - 4.0
+   * - Crossing charge, shortest and longest interval (fC)
+     - 4.9, 1.2
+     - 8.1, 2.4
+     - 3.0, 1.1
+
+The crossing charge moves by 3.7 fC at tt and 5.7 fC at ss_cold between the shortest and longest
+interval, about ten times the 0.5 fC that the 0.5 LSB stretch would allow from this term alone. The
+INL rows still meet their limits (0.46 LSB worst, at ss_cold), so the crossing is not yet the
+limiting error, but it is the first term to reduce when the stretch row is pursued.

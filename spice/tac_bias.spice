@@ -11,15 +11,15 @@ XMN2 vxref ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.5
 * pbias diode, half a charge unit
 * same L as the units so the 2:1 ratio holds; 8 uA at Vsg near 1.2 V
 XMP0 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=24.2 l=2.8 ad=7.02 as=7.02 pd=48.98 ps=48.98
-* 15 pF on pbias
-* four 20x20 PMOS gates to vdd, 13 pF with the unit gates as the rest
+* pbias capacitance, about 15 pF
+* four 20x20 PMOS gates give 13 pF, the unit gates the rest
 XMC1 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC2 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMC4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascode reference
-* 8 uA through 40 kOhm of high-resistance poly puts vxref 0.32 V under vdd, room for the units' Vov of 0.2 V
+* 8 uA through 37 um of high-resistance poly puts vxref 0.31 V under vdd, room for the units' Vov of 0.2 V
 XRX vdd vxref vss sky130_fd_pr__res_high_po_0p35 l=37
 
 * general NMOS bias, 8 uA
@@ -27,7 +27,8 @@ XMP3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=2.8 ad=7.25 as=7.25 pd=5
 XMN4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * discharge reference, 0.5 uA
-* 1/32 of a charge unit into four discharge stacks, so the units see their own geometry
+* Tuned at tt to 0.5 uA, because narrow-width effects made a plain 1/32 copy of a unit run 65% high.
+* The diode is four unit stacks, so the units see their own geometry.
 XMP1 ndis pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=3.7 ad=0.35 as=0.35 pd=3.7 ps=3.7
 XMD1A ndis ndis md1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 XMD1B md1 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
@@ -39,7 +40,7 @@ XMD4A ndis ndis md4 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.
 XMD4B md4 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 
 * cascode gate for the discharge units
-* narrow diode at 0.5 uA sits about 0.15 V above the cascodes' own Vgs
+* 0.8 uA into a 1.5/2 diode puts vcasn near 0.65 V, about 0.1 V over the unit stacks
 XMP2 vcasn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=2.8 ad=0.45 as=0.45 pd=3.7 ps=3.7
 XMV vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
 .ends tac_bias

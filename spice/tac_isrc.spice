@@ -3,7 +3,7 @@
 .subckt tac_isrc vdd vss pbias vxref rng src vgc_amp vgc
 
 * charge units, 16 uA each
-* 140 um2 each for 0.5% matching, Vov near 0.2 V; separate instances so each draws its own mismatch
+* 140 um2 each for 0.5% matching at Vov near 0.2 V, as separate instances so each draws its own mismatch
 XMU1 u1 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2.8 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMU2 u2 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2.8 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMU3 u3 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2.8 ad=14.5 as=14.5 pd=100.58 ps=100.58

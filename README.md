@@ -202,9 +202,9 @@ of transient, eight conversions and a range change) in about 17 minutes. That is
 time per simulated microsecond on one core while eight runs share the machine (conv at tt in the
 results run). The window gates its own clock through the ramp, because its flip-flops toggling on
 every edge made the first runs five times slower. `signoff run` took 39 minutes on 8 cores, most of
-it the 13 conv runs (three corners and ten mismatch samples). `make check` adds about 3 minutes of
-pytest and cosim build and a few minutes of review runs, so CI takes about 45 minutes, over the 30
-minutes aimed at.
+it the 13 conv runs (three corners and ten mismatch samples). A clean-clone run of `.ci/run` on 8 cores
+took 46 minutes, of which about 40 are `signoff run`, 1 is pytest with the cosim build and 5 are the
+review runs. That is over the 30 minutes aimed at.
 
 ## Documents
 
