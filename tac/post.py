@@ -45,10 +45,13 @@ def run_folder():
     return folder
 
 
+def load(folder, name, columns, log):
+    log(f"reading {name}")
+    return supply(), read_wrdata(folder / name, columns)
+
+
 def post_tac(folder, log):
-    vdd = supply()
-    log("reading tac.dat")
-    waves = read_wrdata(folder / "tac.dat", ["trig", "clk", "valid", *CODE_COLUMNS, "ivdd"])
+    vdd, waves = load(folder, "tac.dat", ["trig", "clk", "valid", *CODE_COLUMNS, "ivdd"], log)
     time = waves["time"]
 
     # Measure the interval
@@ -101,9 +104,7 @@ def post_inl(folder, log):
 
 
 def post_conv(folder, log):
-    vdd = supply()
-    log("reading conv.dat")
-    waves = read_wrdata(folder / "conv.dat", ["trig", "clk", "valid", "rng", *CODE_COLUMNS])
+    vdd, waves = load(folder, "conv.dat", ["trig", "clk", "valid", "rng", *CODE_COLUMNS], log)
     time = waves["time"]
     triggers = interval.triggers(time, waves["trig"], vdd)
     edges = interval.clock_edges(time, waves["clk"], vdd)
@@ -346,9 +347,7 @@ def convert(waves, trigger, following, vdd):
 
 
 def post_settle(folder, log):
-    vdd = supply()
-    log("reading settle.dat")
-    waves = read_wrdata(folder / "settle.dat", ["trig", "clk", "valid", *CODE_COLUMNS])
+    vdd, waves = load(folder, "settle.dat", ["trig", "clk", "valid", *CODE_COLUMNS], log)
     found = interval.triggers(waves["time"], waves["trig"], vdd)
     if found.size != 2:
         raise MeasurementError(f"expected 2 triggers, found {found.size}")
@@ -366,9 +365,7 @@ def post_settle(folder, log):
 
 
 def post_discard(folder, log):
-    vdd = supply()
-    log("reading discard.dat")
-    waves = read_wrdata(folder / "discard.dat", ["trig", "clk", "valid", "stop", *CODE_COLUMNS])
+    vdd, waves = load(folder, "discard.dat", ["trig", "clk", "valid", "stop", *CODE_COLUMNS], log)
     time = waves["time"]
     found = interval.triggers(time, waves["trig"], vdd)
     if found.size < 2:
