@@ -44,8 +44,8 @@ clock edges less a pedestal of 64, so intervals from T to 2T land near codes 64 
 
 ## Results
 
-The table is the specification table of `signoff run signoff/tac.toml` on this tree (run on
-2026-12-19, 39 minutes on 8 cores). Every figure comes from the schematic, with junction areas and
+The table is the specification table of `signoff run signoff/tac.toml` in the clean-clone CI run
+of commit 723e089 (2026-12-20, about 40 minutes on 8 cores). Every figure comes from the schematic, with junction areas and
 estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low MIM) and ff_hot
 (1.98 V, 70 C, high MIM), and with 10 fixed-seed mismatch samples at tt. Rows that are not measured
 belong to parts not built yet and stand in signoff/pending. The run ended SIGNOFF OPEN: nothing is
@@ -190,6 +190,11 @@ specification's interval, from the trigger to the second rising clock edge after
 | window | decision band and boundary as the trigger steps across an edge in 10 ps steps |
 | idis | discharge current with the capacitor at the replica level and 0.5 V above, both ranges |
 | steer | source current step at each steering edge, charge delivered in the end-of-charge crossing at the shortest and longest interval |
+| settle | the first range-0 code after a change from range 1 against a settled code at the same interval |
+| discard | what a trigger in the first cycle after arming leaves (stops, valid pulses) and the code of the next normal conversion |
+
+The window, idis and steer benches hold no row, so `signoff run` skips them and `make review` (part
+of `make check`) runs them at the three corners.
 
 Kit standard cells are simulated from the kit's own transistor netlists, which carry no junction
 areas. Every device of the project's own blocks has its areas and perimeters, and the nets between
