@@ -36,9 +36,11 @@ XMP4 vdd rng_b k4 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.
 
 * steering pair
 * dis_b is made here, so one side always conducts, also while the control is still in reset
+* minimum-size inverter, it drives one small gate
 XMI3 dis_b dis vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMI4 dis_b dis vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * dis takes the current from the capacitor, dis_b from the replica, so the units never switch off
+* minimum-length 1 um switches drop microvolts at 0.5 uA and add little charge to the capacitor
 XMSC cap dis dout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSR rep dis_b dout vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends tac_idis

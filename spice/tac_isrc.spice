@@ -28,17 +28,20 @@ XMC src vgc x vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 
 
 * level shifters
 * NMOS followers move x and vxref down by about 0.8 V so a PMOS pair can compare them
+* equal 2/1 followers keep the shift matched, 2/4 sinks set 1.6 uA each
 XMF1 vdd x xs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF2 vdd vxref rs vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF3 xs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMF4 rs nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * follower bias, 1.6 uA
+* 1/10 of a charge unit on pbias into a diode of the sinks' own size
 XMB1 nb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2.8 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMB2 nb nb vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * error amplifier, 3.2 uA tail
 * x drives the output side, so a rising x pulls vgc down and the cascode takes more current
+* tail is 1/5 of a unit on pbias; 4/1 lvt pair and 2/2 mirror give a loop gain near 30
 XMT tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2.8 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA1 da rs tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMA2 vgc_amp xs tail vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -78,10 +78,10 @@ signed off until the layout, the model, the control's flow and the planted fault
 | Stops raised by the trigger in the arming cycle, so the discard case really ran | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 
 Power is taken from the whole vdd current, kit cells and output buffers included, from the trigger
-to valid. Noise is an estimate from .noise (8.5 ps: 5.6 ps from the charge source over 12.5 ns, 2.0 ps
+to valid. Noise is an estimate from .noise (8.5 ps: 5.4 ps from the charge source over 12.5 ns, 2.0 ps
 from the discharge source over the ramp, 6.1 ps from the comparator, 1.3 ps of reset kT/C, with flicker
 integrated down to 0.61 MHz, the inverse of the time from the reset opening to the end of a
-full-scale ramp).
+full-scale ramp; noise bench of the same run).
 
 ## Using it
 
