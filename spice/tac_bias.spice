@@ -4,6 +4,7 @@
 
 * input diode
 * long device for flicker, Vgs near 0.75 V at 8 uA
+* XMN1 and XMN2 copy it 1:1 into the pbias diode and the vxref resistor
 XMN0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN1 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMN2 vxref ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -23,6 +24,7 @@ XMC4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 XRX vdd vxref vss sky130_fd_pr__res_high_po_0p35 l=37
 
 * general NMOS bias, 8 uA
+* the same half unit on pbias as the pbias diode, into an 8/8 diode like the input's, for the comparator
 XMP3 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=2.8 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XMN4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

@@ -24,6 +24,7 @@ XMK4 k4 vcasn m4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * Range 1 dumps three units to vdd above their cascodes. The unit gates never move, so a range
 * change does not disturb nbias, whose 0.5 uA would need microseconds to recharge three unit gates.
 * Unit 1 has an always-on switch of the same size, so all four see the same drop.
+* Small switches suffice at 125 nA and add little capacitance above the cascodes; the inverter is minimum size.
 XMI1 rng_b rng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMI2 rng_b rng vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS1 dout vdd k1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58

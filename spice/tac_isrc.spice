@@ -13,6 +13,7 @@ XMU4 u4 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2.8 ad=14.5 as=14.5 pd=100.
 * Range 1 dumps three units to vss at their drains. Their gates stay on pbias, so a range change
 * does not pull pbias and the bias settles in a fraction of the time gate switching needs.
 * Unit 1 has an always-on switch of the same size, so all four see the same drop.
+* 10/0.15 PMOS drop about 5 mV at 16 uA; the 1/0.15 NMOS only has to hold a dumped drain near vss.
 XMS1 x vss u1 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMS2 x rng u2 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMS3 x rng u3 vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -35,6 +35,16 @@ def supply():
     return vdd
 
 
+def celsius():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasurementError("SIGNOFF_TEMP is not set")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasurementError(f"SIGNOFF_TEMP is not a number: {text!r}") from None
+
+
 def run_folder():
     text = os.environ.get("SIGNOFF_DIR")
     if not text:
@@ -302,7 +312,7 @@ def post_noise(folder, log):
         raise MeasurementError(f"noise.par has no {missing}") from None
     if min(charge_current, discharge_current, capacitance) <= 0:
         raise MeasurementError("currents and capacitance must be positive")
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    temperature = celsius() + 273.15
 
     # Windows of a range-0 full-scale conversion
     stretch = charge_current / discharge_current

@@ -61,9 +61,13 @@ def run_post(bench, folder, vdd=VDD):
     return result.returncode, figures, result.stderr
 
 
-def run_main(bench, folder, monkeypatch, capsys, vdd=VDD):
+def run_main(bench, folder, monkeypatch, capsys, vdd=VDD, temperature="27"):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    if temperature is None:
+        monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_TEMP", temperature)
     code = post.main([bench])
     captured = capsys.readouterr()
     figures = {}
@@ -210,16 +214,19 @@ def test_noise_larger_source_dominates_in_either_order(tmp_path, monkeypatch, ca
     assert high_discharge["sigma_discharge_ps"] > high_discharge["sigma_charge_ps"]
 
 
-@pytest.mark.parametrize("damage", ["no_par", "garbled_par", "no_spectrum"])
+@pytest.mark.parametrize("damage", ["no_par", "garbled_par", "no_spectrum", "no_temperature"])
 def test_noise_bad_input_fails(tmp_path, monkeypatch, capsys, damage):
     write_noise(tmp_path)
+    temperature = "27"
     if damage == "no_par":
         (tmp_path / "noise.par").unlink()
     elif damage == "garbled_par":
         (tmp_path / "noise.par").write_text("charge_current = 64u\n")
-    else:
+    elif damage == "no_spectrum":
         (tmp_path / "noise_comp.dat").unlink()
-    code, figures, log = run_main("noise", tmp_path, monkeypatch, capsys)
+    else:
+        temperature = None
+    code, figures, log = run_main("noise", tmp_path, monkeypatch, capsys, temperature=temperature)
     assert code == 1 and figures == {} and "error" in log
 
 
