@@ -1,4 +1,5 @@
 TAC discharge source held at the replica level
+.include ../spice/tac_core.spice
 * The capacitor follows the replica (bottom of the ramp, the headroom limit)
 * or sits 0.5 V above it (top of the ramp), in both ranges.
 
@@ -14,12 +15,9 @@ Xbias vdd 0 ibias pbias vxref nbias ndis vcasn tac_bias
 Vrng rng 0 {range_select*vdd}
 Vchg chg 0 0
 Vchgb chg_b 0 {vdd}
-Xisrc vdd 0 pbias vxref rng src vgc vgc tac_isrc
-Xsteer vdd 0 src chg chg_b cap rep tac_steer
+Xcore vdd 0 pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc vgc tac_core
 Vrst rstcap 0 0
-Xcap 0 cap rep rstcap tac_cap
 Vdis dis 0 {vdd}
-Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 
 * capacitor held at the replica plus an offset
 Ehold cap offset rep 0 1

@@ -1,4 +1,5 @@
 TAC input-referred timing noise, range 0, from .noise
+.include ../spice/tac_core.spice
 * ngspice has no periodic noise analysis, so each source is taken at its own
 * operating point and the post script integrates it over its window. The
 * capacitor node is held by the bench through a noiseless current sense.
@@ -12,12 +13,9 @@ Xbias vdd 0 ibias pbias vxref nbias ndis vcasn tac_bias
 Vrng rng 0 0
 Vchg chg 0 {vdd}
 Vchgb chg_b 0 0
-Xisrc vdd 0 pbias vxref rng src vgc vgc tac_isrc
-Xsteer vdd 0 src chg chg_b cap rep tac_steer
+Xcore vdd 0 pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc vgc tac_core
 Vdis dis 0 0
 Vrst rstcap 0 0
-Xcap 0 cap rep rstcap tac_cap
-Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 Vsense cap held 0
 Vheld held 0 0.75
 Hsense sense 0 Vsense 1

@@ -1,5 +1,6 @@
 TAC regulated-cascode loop stability
-* Middlebrook's double injection at the loop-break pins of tac_isrc (vgc_amp to
+.include ../spice/tac_core.spice
+* Middlebrook's double injection at the loop-break pins of tac_core (vgc_amp to
 * vgc). The capacitor is held at the bottom or top of the ramp by the bench.
 
 .param range_select=0
@@ -14,12 +15,9 @@ Xbias vdd 0 ibias pbias vxref nbias ndis vcasn tac_bias
 Vrng rng 0 {range_select*vdd}
 Vchg chg 0 {vdd}
 Vchgb chg_b 0 0
-Xisrc vdd 0 pbias vxref rng src amp gate tac_isrc
-Xsteer vdd 0 src chg chg_b cap rep tac_steer
+Xcore vdd 0 pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep amp gate tac_core
 Vdis dis 0 0
 Vrst rstcap 0 0
-Xcap 0 cap rep rstcap tac_cap
-Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 Vcap cap 0 {cap_level}
 
 * loop break

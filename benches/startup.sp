@@ -1,4 +1,5 @@
 TAC charge source start-up after a supply ramp
+.include ../spice/tac_core.spice
 * The capacitor is held at mid-ramp by the bench, so its source current is the
 * charge current.
 
@@ -12,12 +13,9 @@ Rrng vdd_rng rng 1k
 Vrng vdd_rng 0 0
 Rchg vdd chg 1k
 Rchgb chg_b 0 1k
-Xisrc vdd 0 pbias vxref rng src vgc vgc tac_isrc
-Xsteer vdd 0 src chg chg_b cap rep tac_steer
+Xcore vdd 0 pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc vgc tac_core
 Rdis dis 0 1k
 Rrst rstcap 0 1k
-Xcap 0 cap rep rstcap tac_cap
-Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 Xcomp vdd 0 nbias cap rep trip tac_comp
 Vcap cap 0 0.75
 

@@ -1,4 +1,5 @@
 TAC steering pair, source step and end-of-charge crossing
+.include ../spice/tac_core.spice
 * The window's outputs are stood in for by kit inverters, as its flip-flop
 * outputs would drive the pair. Currents are read from the devices.
 
@@ -18,17 +19,14 @@ Xinv3 chg_in 0 0 vdd vdd chg_b sky130_fd_sc_hd__inv_1
 
 * charge path, range 0, reset opened at the charge start
 Vrng rng 0 0
-Xisrc vdd 0 pbias vxref rng src vgc vgc tac_isrc
-Xsteer vdd 0 src chg chg_b cap rep tac_steer
+Xcore vdd 0 pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc vgc tac_core
 Vrst rst_src 0 pwl(0 {vdd} 19.9n {vdd} 20n 0)
 Rrst rst_src rstcap 1k
-Xcap 0 cap rep rstcap tac_cap
 Vdis dis 0 0
-Xidis vdd 0 ndis vcasn rng dis cap rep tac_idis
 Xcomp vdd 0 nbias cap rep trip tac_comp
 
-.save v(chg) @m.xsteer.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xsteer.xmsr.msky130_fd_pr__pfet_01v8[id]
-+ @m.xisrc.xmc.msky130_fd_pr__pfet_01v8_lvt[id] v(src) v(cap) v(rep)
+.save v(chg) @m.xcore.x2.xmsc.msky130_fd_pr__pfet_01v8[id] @m.xcore.x2.xmsr.msky130_fd_pr__pfet_01v8[id]
++ @m.xcore.x1.xmc.msky130_fd_pr__pfet_01v8_lvt[id] v(src) v(cap) v(rep)
 
 .control
 set wr_singlescale
@@ -38,9 +36,9 @@ foreach charge 6.25n 12.5n
   alterparam charge_time = $charge
   reset
   tran 5p 60n
-  let icap = @m.xsteer.xmsc.msky130_fd_pr__pfet_01v8[id]
-  let irep = @m.xsteer.xmsr.msky130_fd_pr__pfet_01v8[id]
-  let isrc = @m.xisrc.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
+  let icap = @m.xcore.x2.xmsc.msky130_fd_pr__pfet_01v8[id]
+  let irep = @m.xcore.x2.xmsr.msky130_fd_pr__pfet_01v8[id]
+  let isrc = @m.xcore.x1.xmc.msky130_fd_pr__pfet_01v8_lvt[id]
   let chg = v(chg)
   let src = v(src)
   let cap = v(cap)

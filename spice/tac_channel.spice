@@ -5,7 +5,7 @@
 
 .subckt tac_channel vdd vss ibias clk trig rng rst_n code0 code1 code2 code3 code4 code5 code6 code7 valid
 Xbias vdd vss ibias pbias vxref nbias ndis vcasn tac_bias
-Xcore vdd vss pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep tac_core
+Xcore vdd vss pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc vgc tac_core
 Xcomp vdd vss nbias cap rep trip tac_comp
 Xwin vdd vss trig clk arm rst_req rst_n chg chg_b rstcap stop tac_window
 Xctrl vdd vss clk rst_n rng stop trip dis arm rst_req code0 code1 code2 code3 code4 code5 code6 code7 valid tac_ctrl

@@ -1,17 +1,17 @@
 * TAC discharge source
 * Diffusion: ad/as = 0.29 um x W, pd/ps = 2 (W + 0.29).
-.subckt tac_idis vdd vss nbias vcasn rng dis cap rep
+.subckt tac_idis vdd vss ndis vcasn rng dis cap rep
 
 * discharge units, 125 nA each
 * two 2.4/13.5 devices in series act as one 2.4/27 device of 65 um2, since one kit device stops at L = 20 um
-XMU1A m1 nbias s1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU1B s1 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU2A m2 nbias s2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU2B s2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU3A m3 nbias s3 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU3B s3 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU4A m4 nbias s4 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU4B s4 nbias vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMU1A m1 ndis s1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMU1B s1 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMU2A m2 ndis s2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMU2B s2 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMU3A m3 ndis s3 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMU3B s3 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMU4A m4 ndis s4 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMU4B s4 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 
 * cascodes
 * wide and in weak inversion, so each needs only about 0.1 V across it
@@ -22,7 +22,7 @@ XMK4 k4 vcasn m4 vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 
 * range switches
 * Range 1 dumps three units to vdd above their cascodes. The unit gates never move, so a range
-* change does not disturb nbias, whose 0.5 uA would need microseconds to recharge three unit gates.
+* change does not disturb ndis, whose 0.5 uA would need microseconds to recharge three unit gates.
 * Unit 1 has an always-on switch of the same size, so all four see the same drop.
 * Small switches suffice at 125 nA and add little capacitance above the cascodes; the inverter is minimum size.
 XMI1 rng_b rng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
