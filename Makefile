@@ -15,7 +15,7 @@ temperature = $(if $(TEMP),--at temp=$(TEMP))
 
 include mk/cosim.mk
 
-.PHONY: all tac sweep check test signoff review plots clean
+.PHONY: all tac sweep check test signoff plots clean layout gds
 
 all: cosim
 
@@ -31,20 +31,28 @@ sweep: cosim
 test: cosim
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim gds
 	@for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config || exit 1; done
 
-# review runs that print figures but hold no row
-review: cosim
-	signoff sim signoff/tac.toml window idis steer --corner tt,ss_cold,ff_hot --out build/signoff/review
-
-check: test signoff review
+check: test signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-plots:
+# draw the core with the kit's klayout Python
+gds: build/gds/tac_core.gds
+
+build/gds/tac_core.gds: layout/tac_core.py
+	@test -n "$(PYTHON_EXE)" || { echo "gds: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
+	$(PYTHON_EXE) layout/tac_core.py
+
+# draw the core, then check it against its schematic
+layout: gds
+	signoff run signoff/tac_core.toml --only drc,lvs
+
+plots: cosim gds
 	signoff sim signoff/tac.toml steer --corner tt --out build/signoff/plot-steer
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_conversion.py
+	$(PYTHON_EXE) layout/tac_core.py --png doc/plots/tac_core_layout.png
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 TAC trigger in the arming cycle
-.include ../spice/tac_channel.spice
+.include channel_fixture.spice
 * Until cutoff_time the trigger is the channel's own arm, delayed 1 ns by the
 * bench, so it lands in the first cycle after arming and must be discarded.
 * A normal trigger follows after the control has re-armed.
@@ -8,10 +8,6 @@ TAC trigger in the arming cycle
 .param cutoff_time={12*period}
 .param last_trigger={40*period + 8.5*period/16 + 50p}
 .param stop_time={last_trigger + 250*period}
-
-* supply and bias
-Vdd vdd 0 {vdd}
-Ib vdd ibias 8u
 
 * clock, range and reset through their source resistances
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
@@ -29,23 +25,14 @@ Vlast last 0 pwl({last_trigger} 0 {last_trigger + 100p} {vdd} {last_trigger + 3n
 Btrig trig_src 0 v = time < {cutoff_time} ? v(arm_late) : v(last)
 Rtrig trig_src trig 1k
 
-Xdut vdd 0 ibias clk trig rng rst_n code0 code1 code2 code3 code4 code5 code6 code7 valid tac_channel
-
-* pin loads
-Cl0 code0 0 10f
-Cl1 code1 0 10f
-Cl2 code2 0 10f
-Cl3 code3 0 10f
-Cl4 code4 0 10f
-Cl5 code5 0 10f
-Cl6 code6 0 10f
-Cl7 code7 0 10f
-Clv valid 0 10f
-
 .save v(trig) v(clk) v(valid) v(xdut.stop) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+* looser tolerances, checked against the landed ones in doc/simulation.rst
+.option reltol=1e-3
 .tran 0.5n {stop_time}
 
 .control
+* XSPICE devices cut trtol to 1, so give the default of 7 back
+set xtrtol=7
 run
 let stop = v(xdut.stop)
 set wr_singlescale

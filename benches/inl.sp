@@ -1,15 +1,11 @@
 TAC end-of-charge voltage over 16 trigger phases
-.include ../spice/tac_channel.spice
+.include channel_fixture.spice
 
 .param range_select=0
 .param phase_index=0
 .param period={range_select > 0.5 ? 25n : 6.25n}
 .param trigger_time={12*period + (phase_index + 0.5)*period/16 + 50p}
 .csparam stop_time={19.5*period}
-
-* supply and bias
-Vdd vdd 0 {vdd}
-Ib vdd ibias 8u
 
 * clock, trigger, range and reset through their source resistances
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
@@ -21,11 +17,12 @@ Rrng rng_src rng 1k
 Vrst rst_src 0 pwl(0 0 {1.5*period} 0 {1.5*period + 100p} {vdd})
 Rrst rst_src rst_n 1k
 
-Xdut vdd 0 ibias clk trig rng rst_n code0 code1 code2 code3 code4 code5 code6 code7 valid tac_channel
-
 .save v(trig) v(clk) v(xdut.cap) v(xdut.rep)
 
 .control
+* XSPICE devices cut trtol to 1, so give the default of 7 back. reltol stays at
+* 1e-4 here, because 1e-3 moved the held voltages by up to 0.35 LSB.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 let phase = 0

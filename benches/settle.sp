@@ -1,5 +1,5 @@
 TAC first conversion after a change from range 1 to range 0
-.include ../spice/tac_channel.spice
+.include channel_fixture.spice
 * The channel idles in range 1 from the operating point and switches to range 0.
 * The first trigger follows the control's range settle, the second comes 300
 * cycles later at the same phase, so their codes must agree.
@@ -9,10 +9,6 @@ TAC first conversion after a change from range 1 to range 0
 .param first_trigger={switch_time + 136*period + 8.5*period/16 + 50p}
 .param second_trigger={first_trigger + 300*period}
 .param stop_time={second_trigger + 250*period}
-
-* supply and bias
-Vdd vdd 0 {vdd}
-Ib vdd ibias 8u
 
 * clock, triggers, range and reset through their source resistances
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
@@ -25,23 +21,14 @@ Rrng rng_src rng 1k
 Vrst rst_src 0 pwl(0 0 {1.5*period} 0 {1.5*period + 100p} {vdd})
 Rrst rst_src rst_n 1k
 
-Xdut vdd 0 ibias clk trig rng rst_n code0 code1 code2 code3 code4 code5 code6 code7 valid tac_channel
-
-* pin loads
-Cl0 code0 0 10f
-Cl1 code1 0 10f
-Cl2 code2 0 10f
-Cl3 code3 0 10f
-Cl4 code4 0 10f
-Cl5 code5 0 10f
-Cl6 code6 0 10f
-Cl7 code7 0 10f
-Clv valid 0 10f
-
 .save v(trig) v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
+* looser tolerances, checked against the landed ones in doc/simulation.rst
+.option reltol=1e-3
 .tran 0.5n {stop_time}
 
 .control
+* XSPICE devices cut trtol to 1, so give the default of 7 back
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -1,32 +1,52 @@
 TAC charge source start-up after a supply ramp
 .include ../spice/tac_core.spice
-* The capacitor is held at mid-ramp by the bench, so its source current is the
+* The capacitor is held at the corner's own mid-ramp level, the replica plus
+* 400 fC over the capacitance the deck measures, so its source current is the
 * charge current.
 
 * supply ramp, 1 us
-Vdd vdd 0 pwl(0 0 100n 0 1.1u {vdd})
+* The dc values give the operating point at the full supply, with the source
+* parked in the replica, that sets the held level before the transient.
+Vdd vdd 0 dc {vdd} pwl(0 0 100n 0 1.1u {vdd})
 Ib vdd ibias 8u
 Xbias vdd 0 ibias pbias vxref nbias ndis vcasn tac_bias
 
-* range 0, source steered into the capacitor
+* range 0, source steered into the capacitor as the supply rises
 Rrng vdd_rng rng 1k
 Vrng vdd_rng 0 0
-Rchg vdd chg 1k
-Rchgb chg_b 0 1k
+Vchg chg_drive 0 dc 0 pwl(0 0 100n 0 1.1u {vdd})
+Rchg chg_drive chg 1k
+Vchgb chgb_drive 0 dc {vdd} pwl(0 0 1u 0)
+Rchgb chgb_drive chg_b 1k
 Xcore vdd 0 pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc vgc tac_core
 Rdis dis 0 1k
 Rrst rstcap 0 1k
 Xcomp vdd 0 nbias cap rep trip tac_comp
-Vcap cap 0 0.75
+Vcap cap 0 dc 0 ac 0
 
-.save v(vdd) i(vcap)
-.tran 1n 5u
+.save v(vdd) v(rep) i(vcap)
 
 .control
-run
-let ichg = i(vcap)
 set wr_singlescale
 set wr_vecnames
+
+* replica level and capacitance
+op
+let replica = v(rep)
+set replica_volts = $&replica
+alter vcap dc = $replica_volts
+alter vcap ac = 1
+ac lin 1 1e6 1e6
+let capacitance = mag(i(vcap))/(2*pi*1e6)
+let level = $replica_volts + 400e-15/capacitance
+set level_volts = $&level
+echo "replica $replica_volts V, capacitor held at $level_volts V"
+alter vcap dc = $level_volts
+alter vcap ac = 0
+
+* supply ramp
+tran 1n 5u
+let ichg = i(vcap)
 wrdata startup.dat vdd ichg
 .endc
 .end

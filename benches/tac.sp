@@ -1,14 +1,10 @@
 TAC channel, one conversion
-.include ../spice/tac_channel.spice
+.include channel_fixture.spice
 
 .param range_select=0
 .param period={range_select > 0.5 ? 25n : 6.25n}
 .param trigger_time={16*period + 0.5*period + 50p}
 .param stop_time={trigger_time + 250*period}
-
-* supply and bias
-Vdd vdd 0 {vdd}
-Ib vdd ibias 8u
 
 * clock, trigger, range and reset through their source resistances
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
@@ -20,23 +16,14 @@ Rrng rng_src rng 1k
 Vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
 Rrst rst_src rst_n 1k
 
-Xdut vdd 0 ibias clk trig rng rst_n code0 code1 code2 code3 code4 code5 code6 code7 valid tac_channel
-
-* pin loads
-Cl0 code0 0 10f
-Cl1 code1 0 10f
-Cl2 code2 0 10f
-Cl3 code3 0 10f
-Cl4 code4 0 10f
-Cl5 code5 0 10f
-Cl6 code6 0 10f
-Cl7 code7 0 10f
-Clv valid 0 10f
-
 .save v(trig) v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
+* looser tolerances, checked against the landed ones in doc/simulation.rst
+.option reltol=1e-3
 .tran 0.5n {stop_time}
 
 .control
+* XSPICE devices cut trtol to 1, so give the default of 7 back
+set xtrtol=7
 run
 let ivdd = -i(vdd)
 set wr_singlescale

@@ -20,8 +20,9 @@ XMC3 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 
 XMC4 vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascode reference
-* 8 uA through 37 um of high-resistance poly puts vxref 0.31 V under vdd, room for the units' Vov of 0.2 V
-XRX vdd vxref vss sky130_fd_pr__res_high_po_0p35 l=37
+* 8 uA through 30 um of high-resistance poly puts vxref 0.25 V under vdd (0.20 V at ss_cold), room for
+* the units' Vdsat of 0.14 V at ss_cold and as much as possible for the cascode and switch above them
+XRX vdd vxref vss sky130_fd_pr__res_high_po_0p35 l=30
 
 * general NMOS bias, 8 uA
 * the same half unit on pbias as the pbias diode, into an 8/8 diode like the input's, for the comparator
@@ -31,7 +32,7 @@ XMN4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.5
 * discharge reference, 0.5 uA
 * Tuned at tt to 0.5 uA, because narrow-width effects made a plain 1/32 copy of a unit run 65% high.
 * The diode is four unit stacks, so the units see their own geometry.
-XMP1 ndis pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.1 l=3.7 ad=0.35 as=0.35 pd=3.7 ps=3.7
+XMP1 ndis pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.03 l=3.7 ad=0.3 as=0.3 pd=2.64 ps=2.64
 XMD1A ndis ndis md1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 XMD1B md1 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 XMD2A ndis ndis md2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
@@ -42,7 +43,9 @@ XMD4A ndis ndis md4 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.
 XMD4B md4 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
 
 * cascode gate for the discharge units
-* 0.8 uA into a 1.5/2 diode puts vcasn near 0.65 V, about 0.1 V over the unit stacks
+* 0.8 uA into a 0.5/4 diode puts vcasn near 0.80 V, so the unit drains sit at 0.18 to 0.19 V at every
+* corner. Lower, the units leave saturation and their current follows the cascodes' drain over the
+* ramp; higher, the cascodes run out of headroom at the replica level.
 XMP2 vcasn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=2.8 ad=0.45 as=0.45 pd=3.7 ps=3.7
-XMV vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=2 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XMV vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends tac_bias

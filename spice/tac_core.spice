@@ -13,7 +13,4 @@ X3 vss cap rep rstcap tac_cap
 X4 vdd vss ndis vcasn rng dis cap rep tac_idis
 
 * wire loads
-Cw1 src vss 10f
-Cw2 cap vss 15f
-Cw3 rep vss 15f
 .ends tac_core

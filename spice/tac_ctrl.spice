@@ -28,15 +28,15 @@ xarm     b_arm     vss vss vdd vdd arm     sky130_fd_sc_hd__buf_2  $ one flip-fl
 xrst_req b_rst_req vss vss vdd vdd rst_req sky130_fd_sc_hd__buf_2  $ the window's reset gate
 
 * Output drivers
-xcode0 b_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2  $ channel pin
-xcode1 b_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2  $ channel pin
-xcode2 b_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2  $ channel pin
-xcode3 b_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2  $ channel pin
-xcode4 b_code4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2  $ channel pin
-xcode5 b_code5 vss vss vdd vdd code5 sky130_fd_sc_hd__buf_2  $ channel pin
-xcode6 b_code6 vss vss vdd vdd code6 sky130_fd_sc_hd__buf_2  $ channel pin
-xcode7 b_code7 vss vss vdd vdd code7 sky130_fd_sc_hd__buf_2  $ channel pin
-xvalid b_valid vss vss vdd vdd valid sky130_fd_sc_hd__buf_2  $ channel pin
+xcode0 b_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
+xcode1 b_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
+xcode2 b_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
+xcode3 b_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
+xcode4 b_code4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
+xcode5 b_code5 vss vss vdd vdd code5 sky130_fd_sc_hd__buf_2
+xcode6 b_code6 vss vss vdd vdd code6 sky130_fd_sc_hd__buf_2
+xcode7 b_code7 vss vss vdd vdd code7 sky130_fd_sc_hd__buf_2
+xvalid b_valid vss vss vdd vdd valid sky130_fd_sc_hd__buf_2
 
 * Bridge levels follow vdd, because the XSPICE defaults (2.0 V input high,
 * 1.0 V output high, 1 ns delays) would hang the logic at the supply corners.

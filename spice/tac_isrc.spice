@@ -24,8 +24,10 @@ XMD4 u4 rng vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * regulated cascode
 * The loop closes outside the cell (vgc_amp to vgc), so the stability bench can break it without a probe inside.
-* lvt so its gate stays near 0.6 V at ss, inside the amplifier's output range
-XMC src vgc x vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* lvt so its gate stays near 0.6 V at ss, inside the amplifier's output range; 40 um for a low Vdsat.
+* At the ss_cold ramp top src is only 0.1 V under x, so it works in triode there and the saturated
+* steering switch cascodes the units.
+XMC src vgc x vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * level shifters
 * NMOS followers move x and vxref down by about 0.8 V so a PMOS pair can compare them

@@ -7,19 +7,22 @@ from pathlib import Path
 
 import numpy as np
 
-from tac import codes, fits, interval, noise, power
-from tac.waves import (MeasurementError, crossings, integral, read_wrdata, segment, time_mean,
-                       value_at)
+from tac import codes, fits, interval, noise, power, slopes
+from tac.waves import MeasurementError, crossings, read_wrdata, time_mean, value_at
 
 CODE_COLUMNS = [f"code{bit}" for bit in range(codes.BITS)]
 INL_PHASES = 16
 HOLD_SAMPLE = 3.5
 CONVERSIONS_PER_RANGE = 4
-STEER_BEFORE = 1e-9
 STEER_AFTER = 3e-9
+STEER_SETTLE = 1e-9
+STEER_START = 3e-9
+STEER_WINDOW = 0.5e-9
+STEER_GUARD = 0.1e-9
 RANGE0_PERIOD = 6.25e-9
 HOLD_CYCLES = 4
 BOLTZMANN = 1.380649e-23
+RESTART_LEAD = 1e-9
 
 
 def supply():
@@ -113,6 +116,35 @@ def post_inl(folder, log):
     return figures
 
 
+def post_core(folder, log):
+    vdd = supply()
+    lengths, helds = [], []
+    for index in range(INL_PHASES):
+        name = f"core_{index:02d}.dat"
+        log(f"reading {name}")
+        waves = read_wrdata(folder / name, ["chg", "cap", "rep"])
+        time = waves["time"]
+
+        # Take the charge time from the steering drive itself
+        rises = crossings(time, waves["chg"], vdd / 2, "rise")
+        falls = crossings(time, waves["chg"], vdd / 2, "fall")
+        if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
+            raise MeasurementError(f"{name}: chg must rise once and then fall once")
+        held = value_at(time, waves["cap"] - waves["rep"], falls[0] + HOLD_SAMPLE * RANGE0_PERIOD,
+                        "cap - rep")
+        lengths.append(falls[0] - rises[0])
+        helds.append(held)
+
+    # Fit gain and offset
+    lsb = RANGE0_PERIOD / interval.STRETCH
+    gain, _, inl = fits.inl(lengths, helds, lsb)
+    log(f"gain {gain * 1e-6:.4f} mV/ns over {min(lengths) * 1e9:.3f} to {max(lengths) * 1e9:.3f} ns")
+
+    figures = [("inl_lsb", fits.worst(inl)), ("gain_mv_per_ns", gain * 1e-6)]
+    figures += [(f"held_mv_{index:02d}", held * 1e3) for index, held in enumerate(helds)]
+    return figures
+
+
 def post_conv(folder, log):
     vdd, waves = load(folder, "conv.dat", ["trig", "clk", "valid", "rng", *CODE_COLUMNS], log)
     time = waves["time"]
@@ -125,11 +157,11 @@ def post_conv(folder, log):
     conversions = {0: [], 1: []}
     for index, trigger in enumerate(triggers):
         following = triggers[index + 1] if index + 1 < len(triggers) else None
-        length, _, _ = interval.spec_interval(edges, trigger)
+        length, _, period = interval.spec_interval(edges, trigger)
         rise, fall = codes.first_valid(pulses, trigger, following)
         code = codes.read_bus(time, bits, (rise + fall) / 2, vdd)
         selected = int(value_at(time, waves["rng"], trigger, "rng") >= vdd / 2)
-        conversions[selected].append((length, code, rise - trigger))
+        conversions[selected].append((length, code, rise - trigger, period))
         log(f"range {selected}, interval {length * 1e9:.4f} ns, code {code}")
 
     # Fit each range
@@ -140,12 +172,17 @@ def post_conv(folder, log):
             raise MeasurementError(
                 f"range {selected} has {len(found)} conversions, "
                 f"expected {CONVERSIONS_PER_RANGE}")
-        lengths = np.array([length for length, _, _ in found])
-        found_codes = [code for _, code, _ in found]
+        lengths = np.array([length for length, _, _, _ in found])
+        found_codes = [code for _, code, _, _ in found]
         slopes[selected], _, _ = fits.linear_fit(lengths * 1e9, found_codes)
         steps.extend(fits.code_steps(found_codes))
-        times[selected] = found[-1][2]
         figures += [(f"code_r{selected}_{index}", code) for index, code in enumerate(found_codes)]
+
+        # Extend the conversion time to the full scale of 2T
+        full_scale = 2 * np.mean([period for _, _, _, period in found])
+        slope, offset, _ = fits.linear_fit(lengths, [duration for _, _, duration, _ in found])
+        times[selected] = slope * full_scale + offset
+        log(f"range {selected}: conversion time {times[selected] * 1e6:.4f} us at 2T")
 
     if slopes[1] == 0:
         raise MeasurementError("range 1 codes do not change with the interval")
@@ -250,34 +287,64 @@ def post_window(folder, log):
 
 def post_steer(folder, log):
     vdd = supply()
-    steps, crossing_charge = [], {}
+    parameters = read_parameters(folder / "steer.par")
+    try:
+        calibration_current = parameters["calibration_current"]
+        calibration_start = parameters["calibration_start"]
+        calibration_stop = parameters["calibration_stop"]
+    except KeyError as missing:
+        raise MeasurementError(f"steer.par has no {missing}") from None
+    log("reading steer_calibration.dat")
+    calibration = read_wrdata(folder / "steer_calibration.dat", ["cap"])
+    scale = slopes.ChargeScale(calibration["time"], calibration["cap"], calibration_current,
+                               calibration_start, calibration_stop)
+
+    runs, crossing_charge = {}, {}
     for length in ("short", "long"):
         name = f"steer_{length}.dat"
         log(f"reading {name}")
-        waves = read_wrdata(folder / name, ["chg", "icap", "irep", "isrc"])
-        time, source = waves["time"], waves["isrc"]
+        waves = read_wrdata(folder / name, ["chg", "cap", "rep"])
+        time, cap = waves["time"], waves["cap"]
         rises = crossings(time, waves["chg"], vdd / 2, "rise")
         falls = crossings(time, waves["chg"], vdd / 2, "fall")
-        if falls.size != 1:
-            raise MeasurementError(f"{name}: chg falls {falls.size} times, expected once")
+        if rises.size != 1 or falls.size != 1 or not falls[0] > rises[0]:
+            raise MeasurementError(f"{name}: chg must rise once and then fall once")
+        runs[length] = (waves, rises[0], falls[0])
 
-        # Measure the source step at every chg edge
-        for edge in np.sort(np.concatenate((rises, falls))):
-            before = time_mean(time, source, edge - STEER_BEFORE, edge, "isrc")
-            if before == 0:
-                raise MeasurementError(f"{name}: isrc is zero before {edge * 1e9:.3f} ns")
-            _, after = segment(time, source, edge, edge + STEER_AFTER, "isrc")
-            steps.append(100 * np.max(np.abs(after - before)) / abs(before))
-
-        # Take the crossing charge beyond an ideal step at the fall
+        # Take the charge that still reaches the capacitor after chg falls
         fall = falls[0]
-        before = time_mean(time, source, fall - STEER_BEFORE, fall, "isrc")
-        delivered = integral(time, waves["icap"], fall - STEER_BEFORE, fall + STEER_AFTER, "icap")
-        crossing_charge[length] = delivered - before * STEER_BEFORE
+        crossing_charge[length] = scale.charge(value_at(time, cap, fall, "cap"),
+                                               value_at(time, cap, fall + STEER_AFTER, "cap"))
         log(f"{length}: crossing charge {crossing_charge[length] * 1e15:.4f} fC")
 
+    # Check the long charge is twice the short one
+    _, short_rise, short_fall = runs["short"]
+    period = short_fall - short_rise
+    waves, rise, fall = runs["long"]
+    if not 1.9 * period < fall - rise < 2.1 * period:
+        raise MeasurementError(f"long charge lasts {(fall - rise) * 1e9:.3f} ns, "
+                               f"not twice the short one ({period * 1e9:.3f} ns)")
+    time, cap = waves["time"], waves["cap"]
+
+    # Compare the current at the ramp top with the current at the start of the measured half
+    middle = rise + period
+    at_middle = scale.mean_current(time, cap, middle - STEER_WINDOW / 2, middle + STEER_WINDOW / 2)
+    at_top = scale.mean_current(time, cap, fall - STEER_GUARD - STEER_WINDOW, fall - STEER_GUARD)
+    if not at_middle > 0:
+        raise MeasurementError("charge current at the start of the measured half is not positive")
+    log(f"charge current {at_middle * 1e6:.3f} uA after T, {at_top * 1e6:.3f} uA at the ramp top")
+
+    # Compare the current just after the steering edge with the current after T
+    at_start = scale.mean_current(time, cap, rise + STEER_SETTLE, rise + STEER_START)
+    bottom = value_at(time, cap, rise + STEER_SETTLE, "cap")
+    top = value_at(time, cap, fall, "cap")
+
     return [
-        ("step_pct_max", float(max(steps))),
+        ("droop_pct", 100 * (1 - at_top / at_middle)),
+        ("start_step_pct", 100 * (1 - at_start / at_middle)),
+        ("current_ua", at_middle * 1e6),
+        ("capacitance_pf", scale.charge(bottom, top) / (top - bottom) * 1e12),
+        ("replica_v", float(waves["rep"][0])),
         ("q_cross_short_fc", crossing_charge["short"] * 1e15),
         ("q_cross_long_fc", crossing_charge["long"] * 1e15),
         ("q_cross_delta_fc", (crossing_charge["long"] - crossing_charge["short"]) * 1e15),
@@ -399,6 +466,95 @@ def post_discard(folder, log):
     ]
 
 
+def post_abort(folder, log):
+    vdd, waves = load(folder, "abort.dat", ["trig", "clk", "rst_n", "valid", *CODE_COLUMNS, "cap", "rep"], log)
+    time = waves["time"]
+    found = interval.triggers(time, waves["trig"], vdd)
+    if found.size != 2:
+        raise MeasurementError(f"expected 2 triggers, found {found.size}")
+    first, second = found
+    resets = crossings(time, waves["rst_n"], vdd / 2, "fall")
+    resets = resets[(resets > first) & (resets < second)]
+    if resets.size != 1:
+        raise MeasurementError(f"expected one reset between the triggers, found {resets.size}")
+
+    # Count valid pulses of the aborted conversion
+    valids = crossings(time, waves["valid"], vdd / 2, "rise")
+    aborted = int(np.count_nonzero((valids > first) & (valids < second)))
+
+    # Take the capacitor against the replica just before the second charge
+    offset = value_at(time, waves["cap"] - waves["rep"], second - RESTART_LEAD, "cap - rep")
+    log(f"reset at {resets[0] * 1e9:.3f} ns, {aborted} valid pulses before the second trigger, "
+        f"cap - rep {offset * 1e3:.4f} mV")
+
+    code, length, period = convert(waves, second, None, vdd)
+    return [
+        ("aborted_valids", aborted),
+        ("restart_offset_mv", abs(offset) * 1e3),
+        ("code", code),
+        ("code_error", codes.code_error(code, length, period)),
+    ]
+
+
+RAMPSTART_HELD_BEFORE = 1e-9
+RAMPSTART_FIT_START = 100e-9
+RAMPSTART_FIT_STOP = 250e-9
+
+
+def post_rampstart(folder, log):
+    vdd = supply()
+    figures, losses = [], {}
+    for selected in (0, 1):
+        for level in ("low", "high"):
+            name = f"rampstart_r{selected}_{level}.dat"
+            log(f"reading {name}")
+            waves = read_wrdata(folder / name, ["cap", "rep", "dis"])
+            time, cap = waves["time"], waves["cap"]
+            edges = crossings(time, waves["dis"], vdd / 2, "rise")
+            if edges.size != 1:
+                raise MeasurementError(f"{name}: dis rises {edges.size} times, expected once")
+            edge = edges[0]
+
+            # Take the held level just before the dis edge
+            before = edge - RAMPSTART_HELD_BEFORE
+            held = value_at(time, cap, before, "cap")
+            above = held - value_at(time, waves["rep"], before, "rep")
+            if not above > 0:
+                raise MeasurementError(f"{name}: the capacitor is not above the replica before the ramp")
+
+            # Extrapolate the steady ramp back to the edge
+            start, stop = edge + RAMPSTART_FIT_START, edge + RAMPSTART_FIT_STOP
+            for when in (start, stop):
+                value_at(time, cap, when, "cap")
+            inside = (time >= start) & (time <= stop)
+            slope, line, _ = fits.linear_fit(time[inside] - edge, cap[inside])
+            if not slope < 0:
+                raise MeasurementError(f"{name}: the capacitor does not ramp down after the edge")
+            loss = held - line
+            log(f"range {selected} {level}: {above * 1e3:.2f} mV above the replica, "
+                f"ramp {slope * 1e-3:.2f} mV/us, loss {loss * 1e3:.4f} mV")
+            figures += [
+                (f"loss_r{selected}_{level}_mv", loss * 1e3),
+                (f"loss_r{selected}_{level}_pct", 100 * loss / above),
+                (f"level_r{selected}_{level}_mv", above * 1e3),
+            ]
+            losses[selected, level] = (above, loss)
+
+    # Compare how the loss grows with the held level, range 0 against range 1
+    growth = {}
+    for selected in (0, 1):
+        (low_level, low_loss), (high_level, high_loss) = losses[selected, "low"], losses[selected, "high"]
+        if not high_level > low_level:
+            raise MeasurementError(f"range {selected}: the high level is not above the low one")
+        growth[selected] = 100 * (high_loss - low_loss) / (high_level - low_level)
+    figures += [
+        ("loss_growth_r0_pct", growth[0]),
+        ("loss_growth_r1_pct", growth[1]),
+        ("loss_growth_diff_pct", growth[0] - growth[1]),
+    ]
+    return figures
+
+
 BENCHES = {
     "tac": post_tac,
     "inl": post_inl,
@@ -409,6 +565,9 @@ BENCHES = {
     "noise": post_noise,
     "settle": post_settle,
     "discard": post_discard,
+    "rampstart": post_rampstart,
+    "abort": post_abort,
+    "core": post_core,
 }
 
 

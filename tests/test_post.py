@@ -288,7 +288,7 @@ def write_conv(folder, codes_r0=(124, 84, 44, 4), codes_r1=(124, 86, 48, 10), ex
             (edges_r1, T1, codes_r1, 320, 6.75e-6), (edges_r0, T0, codes_r0, 400, 1.78e-6)):
         for order, phase in enumerate(phases):
             trigger = edges[20 + order * spacing] + (phase + 0.5) * period / 16
-            conversion = {0: longest, 5: longest + 0.1e-6}.get(phase, longest - 0.2e-6)
+            conversion = longest - 130 * (phase + 0.5) * period / 16
             rise = trigger + conversion
             triggers += [trigger, trigger + period]
             valid += [rise, rise + 2 * period]
@@ -433,54 +433,121 @@ def test_window_without_files_fails(tmp_path, monkeypatch, capsys):
 
 # steer bench
 
-def spike(centre, height, width=1e-9):
-    return np.array([centre - width / 2, centre, centre + width / 2]), np.array([0, height, 0])
+STEER_RISE = 20e-9
+STEER_REPLICA = 0.5
+STEER_CAPACITANCE = 1.6e-12
+STEER_CALIBRATION = 64e-6
 
 
-def write_steer(folder, length, rise_dip, fall_dip, tail):
-    rise, fall = 5e-9, 5e-9 + length
-    ramp = 10e-12
-    source = 64e-6
-    time = np.array([0, rise - ramp, rise + ramp, fall - ramp, fall + ramp])
-    icap = np.array([0, 0, source, source, 0])
-    tail_time, tail_level = spike(fall + 0.6e-9, tail)
-    icap_grid = np.unique(np.concatenate((time, tail_time, [fall + 6e-9])))
-    icap_wave = np.interp(icap_grid, time, icap) + np.interp(icap_grid, tail_time, tail_level)
-    rise_time, rise_level = spike(rise + 0.4e-9, -rise_dip * source, 0.4e-9)
-    fall_time, fall_level = spike(fall + 0.8e-9, -fall_dip * source, 0.4e-9)
-    isrc_grid = np.unique(np.concatenate(([0.0], rise_time, fall_time, [fall + 6e-9])))
-    isrc = source + np.interp(isrc_grid, rise_time, rise_level) \
-        + np.interp(isrc_grid, fall_time, fall_level)
-    columns = {"chg": digital([rise, fall], edge=20e-12), "icap": (icap_grid, icap_wave),
-               "irep": (icap_grid, source - icap_wave), "isrc": (isrc_grid, isrc)}
-    write_wrdata(folder / f"steer_{'short' if length < 12e-9 else 'long'}.dat", fall + 6e-9,
-                 columns)
+def charge_to_voltage(charge, coefficient):
+    # Invert Q = C (v + a v^2 / 2), v above the replica, for a capacitance C (1 + a v)
+    if coefficient == 0:
+        return STEER_REPLICA + charge / STEER_CAPACITANCE
+    above = (np.sqrt(1 + 2 * coefficient * charge / STEER_CAPACITANCE) - 1) / coefficient
+    return STEER_REPLICA + above
+
+
+def ramp_wave(grid, current, coefficient):
+    charge = np.concatenate(([0.0], np.cumsum((current[1:] + current[:-1]) / 2 * np.diff(grid))))
+    return charge_to_voltage(charge, coefficient)
+
+
+def write_steer_calibration(folder, coefficient=0.0, stop=36.1e-9):
+    grid = np.arange(0, 45e-9, 2e-12)
+    current = np.interp(grid, [0, STEER_RISE, STEER_RISE + 0.1e-9, stop, stop + 0.1e-9, 45e-9],
+                        [0, 0, STEER_CALIBRATION, STEER_CALIBRATION, 0, 0])
+    columns = {"chg": (grid, np.zeros_like(grid)), "cap": (grid, ramp_wave(grid, current, coefficient)),
+               "rep": (grid, np.full_like(grid, STEER_REPLICA))}
+    write_wrdata(folder / "steer_calibration.dat", grid[-1], columns)
+    (folder / "steer.par").write_text(
+        "* steer bench calibration\n"
+        f"calibration_current = {STEER_CALIBRATION}\n"
+        "calibration_start = 20.1e-9\n"
+        f"calibration_stop = {stop}\n")
+
+
+def write_steer_charge(folder, length, droop=0.0, start_step=0.0, crossing=0.0, coefficient=0.0):
+    # Charge current 64 uA, low by start_step over the first 3 ns, falling linearly by droop from
+    # T + 0.25 ns to the end, then a 0.3 ns tail that delivers the crossing charge
+    rise, fall = STEER_RISE, STEER_RISE + length
+    knee = STEER_RISE + T0 + 0.25e-9
+    grid = np.arange(0, 60e-9, 2e-12)
+    current = np.where((grid >= rise) & (grid < fall), 64e-6, 0.0)
+    current = np.where((grid >= rise) & (grid < rise + 3e-9), 64e-6 * (1 - start_step), current)
+    late = (grid >= knee) & (grid < fall)
+    current[late] *= 1 - droop * (grid[late] - knee) / (fall - knee)
+    after = grid >= fall
+    current[after] += crossing / 0.3e-9 * np.exp(-(grid[after] - fall) / 0.3e-9)
+    columns = {"chg": digital([rise, fall], edge=20e-12), "cap": (grid, ramp_wave(grid, current, coefficient)),
+               "rep": (grid, np.full_like(grid, STEER_REPLICA))}
+    name = "steer_short.dat" if length < 1.5 * T0 else "steer_long.dat"
+    write_wrdata(folder / name, grid[-1], columns)
+
+
+def write_steer(folder, droop=0.004, start_step=0.02, crossing=(15e-15, 16e-15), coefficient=0.0):
+    write_steer_calibration(folder, coefficient)
+    write_steer_charge(folder, T0, crossing=crossing[0], coefficient=coefficient)
+    write_steer_charge(folder, 2 * T0, droop, start_step, crossing[1], coefficient)
+
+
+def expected_droop(droop):
+    # Mean of the linear fall over the top window, 0.6 to 0.1 ns before the end
+    fall = STEER_RISE + 2 * T0
+    knee = STEER_RISE + T0 + 0.25e-9
+    return 100 * droop * (fall - 0.35e-9 - knee) / (fall - knee)
 
 
 def test_steer_end_to_end(tmp_path):
-    write_steer(tmp_path, 10e-9, rise_dip=0.03, fall_dip=0.02, tail=2e-6)
-    write_steer(tmp_path, 14e-9, rise_dip=0.01, fall_dip=0.04, tail=3e-6)
+    write_steer(tmp_path)
     code, figures, log = run_post("steer", tmp_path)
     assert code == 0, log
-    assert figures["step_pct_max"] == pytest.approx(4, rel=1e-5)
-    assert figures["q_cross_short_fc"] == pytest.approx(1.0, rel=1e-4)
-    assert figures["q_cross_long_fc"] == pytest.approx(1.5, rel=1e-4)
-    assert figures["q_cross_delta_fc"] == pytest.approx(0.5, rel=1e-3)
+    assert figures["droop_pct"] == pytest.approx(expected_droop(0.004), abs=2e-3)
+    assert figures["start_step_pct"] == pytest.approx(2.0, abs=0.02)
+    assert figures["current_ua"] == pytest.approx(64.0, abs=0.02)
+    assert figures["capacitance_pf"] == pytest.approx(1.6, abs=1e-3)
+    assert figures["replica_v"] == pytest.approx(0.5)
+    assert figures["q_cross_short_fc"] == pytest.approx(15.0, abs=0.05)
+    assert figures["q_cross_long_fc"] == pytest.approx(16.0, abs=0.05)
+    assert figures["q_cross_delta_fc"] == pytest.approx(1.0, abs=0.05)
 
 
-def test_steer_worst_step_in_short_file(tmp_path, monkeypatch, capsys):
-    write_steer(tmp_path, 10e-9, rise_dip=0.05, fall_dip=0.02, tail=3e-6)
-    write_steer(tmp_path, 14e-9, rise_dip=0.01, fall_dip=0.04, tail=2e-6)
+def test_steer_rising_current_and_larger_short_crossing(tmp_path, monkeypatch, capsys):
+    write_steer(tmp_path, droop=-0.01, start_step=-0.03, crossing=(18e-15, 12e-15))
     code, figures, log = run_main("steer", tmp_path, monkeypatch, capsys)
     assert code == 0, log
-    assert figures["step_pct_max"] == pytest.approx(5, rel=1e-5)
-    assert figures["q_cross_delta_fc"] == pytest.approx(-0.5, rel=1e-3)
+    assert figures["droop_pct"] == pytest.approx(expected_droop(-0.01), abs=2e-3)
+    assert figures["start_step_pct"] == pytest.approx(-3.0, abs=0.02)
+    assert figures["q_cross_delta_fc"] == pytest.approx(-6.0, abs=0.05)
+
+
+def test_steer_capacitance_that_rises_with_voltage(tmp_path, monkeypatch, capsys):
+    # A constant capacitance would read this 5%/V rise as a droop of about 1.2%
+    write_steer(tmp_path, droop=0.0, coefficient=0.05)
+    code, figures, log = run_main("steer", tmp_path, monkeypatch, capsys)
+    assert code == 0, log
+    assert figures["droop_pct"] == pytest.approx(0.0, abs=2e-3)
+    assert figures["q_cross_long_fc"] == pytest.approx(16.0, abs=0.05)
+
+
+def test_steer_calibration_below_the_top_fails(tmp_path, monkeypatch, capsys):
+    write_steer(tmp_path)
+    write_steer_calibration(tmp_path, stop=30e-9)
+    code, figures, log = run_main("steer", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "outside the calibrated span" in log
 
 
 def test_steer_missing_file_fails(tmp_path, monkeypatch, capsys):
-    write_steer(tmp_path, 10e-9, rise_dip=0.03, fall_dip=0.02, tail=2e-6)
+    write_steer(tmp_path)
+    (tmp_path / "steer_long.dat").unlink()
     code, figures, log = run_main("steer", tmp_path, monkeypatch, capsys)
     assert code != 0 and figures == {} and "steer_long.dat" in log
+
+
+def test_steer_garbled_parameters_fail(tmp_path, monkeypatch, capsys):
+    write_steer(tmp_path)
+    (tmp_path / "steer.par").write_text("calibration_current = 64e-6\ncalibration_start 20.1e-9\n")
+    code, figures, log = run_main("steer", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "steer.par" in log
 
 
 # settle bench
@@ -564,3 +631,78 @@ def test_discard_missing_column_fails(tmp_path):
     path.write_text("\n".join([lines[0].replace("stop", "stopx")] + lines[1:]) + "\n")
     code, figures, log = run_post("discard", tmp_path)
     assert code == 1 and figures == {} and "stop" in log
+
+
+# rampstart bench
+
+RAMPSTART_REPLICA = 0.5
+RAMPSTART_EDGE = 200e-9
+RAMPSTART_CASES = {
+    # held level above the replica, loss and steady slope
+    (0, "low"): (0.125, 0.4e-3, -0.31e6),
+    (0, "high"): (0.5, 1.2e-3, -0.31e6),
+    (1, "low"): (0.12, 0.1e-3, -0.078e6),
+    (1, "high"): (0.49, 0.9e-3, -0.078e6),
+}
+
+
+def write_rampstart(folder, skip=None, sign=1, edges=(RAMPSTART_EDGE,)):
+    stop = RAMPSTART_EDGE + 400e-9
+    time = np.concatenate((np.linspace(0, RAMPSTART_EDGE, 201),
+                           RAMPSTART_EDGE + np.linspace(1e-11, 400e-9, 4001)))
+    after = np.clip(time - RAMPSTART_EDGE, 0, None)
+    for (selected, level), (above, loss, slope) in RAMPSTART_CASES.items():
+        if (selected, level) == skip:
+            continue
+        # The loss settles within a few ns, long before the fit window
+        held = RAMPSTART_REPLICA + above
+        cap = held - loss * (1 - np.exp(-after / 2e-9)) + sign * slope * after
+        columns = {
+            "cap": (time, cap),
+            "rep": (np.array([0, stop]), np.array([RAMPSTART_REPLICA, RAMPSTART_REPLICA])),
+            "dis": digital(list(edges)),
+        }
+        write_wrdata(folder / f"rampstart_r{selected}_{level}.dat", stop, columns)
+
+
+def test_rampstart_end_to_end(tmp_path):
+    write_rampstart(tmp_path)
+    code, figures, log = run_post("rampstart", tmp_path)
+    assert code == 0, log
+    for (selected, level), (above, loss, _) in RAMPSTART_CASES.items():
+        name = f"r{selected}_{level}"
+        assert figures[f"loss_{name}_mv"] == pytest.approx(loss * 1e3, rel=1e-4)
+        assert figures[f"loss_{name}_pct"] == pytest.approx(100 * loss / above, rel=1e-4)
+        assert figures[f"level_{name}_mv"] == pytest.approx(above * 1e3, rel=1e-6)
+
+
+def test_rampstart_growth_difference_sign(tmp_path):
+    write_rampstart(tmp_path)
+    _, figures, _ = run_post("rampstart", tmp_path)
+    growth = {}
+    for selected in (0, 1):
+        (low, low_loss, _), (high, high_loss, _) = (RAMPSTART_CASES[selected, "low"],
+                                                   RAMPSTART_CASES[selected, "high"])
+        growth[selected] = 100 * (high_loss - low_loss) / (high - low)
+    assert figures["loss_growth_r0_pct"] == pytest.approx(growth[0], rel=1e-3)
+    assert figures["loss_growth_r1_pct"] == pytest.approx(growth[1], rel=1e-3)
+    assert figures["loss_growth_diff_pct"] == pytest.approx(growth[0] - growth[1], rel=1e-3)
+    assert growth[0] != growth[1]
+
+
+def test_rampstart_rising_ramp_fails(tmp_path):
+    write_rampstart(tmp_path, sign=-1)
+    code, figures, log = run_post("rampstart", tmp_path)
+    assert code == 1 and figures == {} and "does not ramp down" in log
+
+
+def test_rampstart_missing_case_fails(tmp_path):
+    write_rampstart(tmp_path, skip=(1, "high"))
+    code, figures, log = run_post("rampstart", tmp_path)
+    assert code == 1 and figures == {} and "rampstart_r1_high.dat" in log
+
+
+def test_rampstart_needs_one_dis_edge(tmp_path):
+    write_rampstart(tmp_path, edges=(RAMPSTART_EDGE, RAMPSTART_EDGE + 20e-9, RAMPSTART_EDGE + 40e-9))
+    code, figures, log = run_post("rampstart", tmp_path)
+    assert code == 1 and figures == {} and "dis rises 2 times" in log
