@@ -20,11 +20,11 @@ include mk/cosim.mk
 all: cosim
 
 # one conversion at one corner
-tac: cosim
+tac: cosim gds
 	signoff sim signoff/tac.toml tac --corner $(corner_name) $(temperature) --at range_select=$(RANGE) --out build/signoff/make-tac
 
 # sixteen end-of-charge voltages and four full conversions a range
-sweep: cosim
+sweep: cosim gds
 	signoff sim signoff/tac.toml inl --corner $(corner_name) $(temperature) --at range_select=$(RANGE) --out build/signoff/make-inl
 	signoff sim signoff/tac.toml conv --corner $(corner_name) $(temperature) --out build/signoff/make-conv
 

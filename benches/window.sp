@@ -1,4 +1,6 @@
 TAC window decision sweep across a clock edge
+.include ../spice/tac_core.spice
+.include ../spice/tac_bias.spice
 
 .param tclk=6.25n
 .param tedge={2n + tclk}
@@ -24,10 +26,16 @@ rrst_n rst_n_src rst_n 300
 
 xwin vdd vss trig clk arm rst_req rst_n chg chg_b rstcap stop tac_window
 
-* Next-stage loads
-cchg chg 0 20f
-cchg_b chg_b 0 20f
-crstcap rstcap 0 10f
+* Next stage, the core itself with the channel's wire loads, because the
+* decision boundary rests on the load of chg against the replica's
+ib vdd ibias 8u
+xbias vdd vss ibias pbias vxref nbias ndis vcasn tac_bias
+vrng rng 0 0
+vdis dis 0 0
+xcore vdd vss pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc vgc tac_core
+cw_chg chg 0 10f
+cw_chg_b chg_b 0 10f
+cw_rstcap rstcap 0 5f
 cstop stop 0 5f
 
 .control

@@ -76,3 +76,74 @@ vlnggen hid its library
 -----------------------
 vlnggen names the library after its first .v argument, so .sv sources gave a hidden file. The build
 joins the sources into one .v file and passes -sv.
+
+Charge current drooped at the top of the ramp
+---------------------------------------------
+With the steer bench measuring the charge current from the slope of the capacitor, the first-cut
+core drooped 1.6% at tt, 3.9% at ss_cold and 4.6% at ss_cold and 70 C between the middle and the end
+of a 2T charge. The regulation loop has about 1 MHz of bandwidth, so it is frozen during a charge.
+The 10/0.15 regular-Vth steering switch went into triode late in the ramp, src followed the
+capacitor up, and charging src and x took current from the capacitor. The pair is now hvt 20/0.3,
+whose threshold stays above the ramp top, so the on switch stays saturated and src sits flat at
+1.24 to 1.33 V. The replica diode grew to 300/1 and the cascode to 40/0.5, and vxref moved 0.05 V
+closer to vdd. Two other pairs were tried first: an lvt 20/0.35 pair in triode drained the capacitor
+back through the switch at the end of charge (a crossing charge of 225 fC), and regular-Vth pairs of
+20 and 40 um left 0.73% and 1.11% of droop. Pairs wider than 20 um drooped more, because their
+overlap capacitance on cap changes with the ramp.
+
+Headroom at ss_cold stays under the aimed 0.15 V
+------------------------------------------------
+At the ss_cold ramp top src sits 0.097 V under x, not the 0.15 V aimed at (0.164 V at 70 C). At
+1.62 V the stack cannot fit a saturated switch whose threshold clears the 1.03 V ramp top and a
+saturated cascode under an x of at most about 1.42 V. At that corner the cascode runs in triode and
+the saturated switch cascodes the units. The charge current still holds within 0.33% over the
+ramp. The three attempts are the three pairs of the note above. The replica sits at 0.50 V at
+ss_cold, not 0.45 V, because the ss_cold range-0 and the ff_hot range-1 levels of an lvt diode stay
+about 0.15 V apart, and a lower one would put the ff_hot range-1 replica under the 0.30 V that the
+discharge stack needs.
+
+Discharge dumps leaked at ff_hot
+--------------------------------
+The three PMOS dump devices of the discharge source leaked 2.2 nA each into the unit drains in
+range 0 at ff_hot, which took the 4:1 step to 3.96. Dump NMOS placed straight on the unit drains
+then raised those drains by 0.8 V in range 1 and kicked ndis by 2.6 mV, still 0.5% low at the end of
+the range settle. Each unit now keeps its own cascode, and the dumped units leave through cascodes
+of their own (XMJ2 to XMJ4) and NMOS switches whose gates sit 0.2 V under their sources in range 0.
+They leak femtoamperes, the unit drains stay put in both ranges, and the kick on ndis is 0.36 mV.
+
+Floating cascodes in range 1
+----------------------------
+With series range switches under the cascodes, the cascodes of the dumped units had floating
+sources in range 1 and turned on as dout fell, adding their channel capacitance to dout. The
+current drawn from the capacitor dropped 2.3% near the bottom of the ramp at ff_hot. Their gates
+(gk) are now grounded in range 1.
+
+Ramp start took charge that depended on range and level
+-------------------------------------------------------
+dout and the nodes above the cascodes were parked at the replica level and were charged from the
+capacitor when dis rose, 1.16% of the held level in range 0 against 0.29 to 0.45% in range 1 at
+tt. The cascodes now sit directly on the unit drains with their drains all on dout, and they are
+narrow and the steering pair minimum size, so only dout swings at the edge and it carries the same
+capacitance in both ranges. A version that switched the cascode gates with dis drew 10 to 13 fC from
+vcasn at every ramp start, which the long unit stacks turned into tails of over 100 ns. The charge
+taken at the ramp start comes back as the parked nodes discharge into the capacitor over the ramp,
+so the trip time is set by the source current alone.
+
+Steer bench lost its probes
+---------------------------
+Once tac_core held its parts, the steer bench could no longer probe device currents, and it could
+not read them on an extracted netlist either. It now pushes a known 64 uA into the capacitor with
+the source parked, to map voltage to charge, and takes every current from the slope of v(cap).
+
+Layout: guard ring corners and rails
+------------------------------------
+The first drawn core failed DRC where the vertical sides of a guard ring stopped short of the
+horizontal ones (m1.2 notch), where a via2 pad on a supply riser sat 110 nm from a via1 pad (m2.2),
+and, in Magic's rules, where the ring height followed the metal strips instead of the diffusion
+(diff/tap.3). The ring sides now run full length, the risers keep 2 um from the rows, and the ring
+takes its height from the device extents.
+
+LVS refused the wire-load capacitors
+------------------------------------
+The estimated wire loads of tac_core (Cw1 to Cw3) are ideal elements, which LVS refuses. They were
+removed once the core was drawn, because its extraction now gives the real wiring capacitance.

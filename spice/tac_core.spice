@@ -11,6 +11,4 @@ X1 vdd vss pbias vxref rng src vgc_amp vgc tac_isrc
 X2 vdd vss src chg chg_b cap rep tac_steer
 X3 vss cap rep rstcap tac_cap
 X4 vdd vss ndis vcasn rng dis cap rep tac_idis
-
-* wire loads
 .ends tac_core

@@ -1,0 +1,735 @@
+# TAC core layout
+
+import argparse
+import os
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# sky130A GDS layers
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+HVTP = (78, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+CAPM = (89, 44)
+TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+# Every coordinate is an integer in nm, the database unit.
+GRID = 5
+SD = 290
+TRACK_PITCH = 500
+RISER_PITCH = 800
+ROW_GAP = 700
+
+
+def nm(um):
+    return int(round(um * 1000 / GRID)) * GRID
+
+
+def snap(value):
+    return value // GRID * GRID
+
+
+def fit(low, high, size, pitch, margin):
+    span = high - low - 2 * margin
+    if span < size:
+        return []
+    count = (span - size) // pitch + 1
+    used = (count - 1) * pitch + size
+    start = low + margin + snap((span - used) // 2)
+    return [start + i * pitch for i in range(count)]
+
+
+def centre(rect):
+    return (snap((rect[0] + rect[2]) // 2), snap((rect[1] + rect[3]) // 2))
+
+
+def stretch(low, high, least):
+    if high - low >= least:
+        return low, high
+    low = snap((low + high) // 2 - least // 2)
+    return low, low + least
+
+
+class Canvas:
+    def __init__(self, cell):
+        self.cell = cell
+        self.layout = cell.layout()
+        self.index = {}
+
+    def layer(self, spec):
+        if spec not in self.index:
+            self.index[spec] = self.layout.layer(*spec)
+        return self.index[spec]
+
+    def box(self, spec, x1, y1, x2, y2):
+        shape = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(spec)).insert(shape)
+        return (shape.left, shape.bottom, shape.right, shape.top)
+
+    def text(self, spec, name, x, y):
+        self.cell.shapes(self.layer(TEXT[spec])).insert(db.Text(name, db.Trans(x, y)))
+
+
+class Device:
+    def __init__(self, name=""):
+        self.name = name
+        self.sd = []
+        self.gates = []
+        self.extent = None
+        self.nets = []
+        self.gate = ""
+        self.origin = (0, 0)
+
+
+# contacts and vias
+def mcon(cv, x, y):
+    cv.box(MCON, x - 85, y - 85, x + 85, y + 85)
+    cv.box(MET1, x - 145, y - 145, x + 145, y + 145)
+
+
+def via1(cv, x, y):
+    cv.box(VIA1, x - 75, y - 75, x + 75, y + 75)
+    cv.box(MET1, x - 160, y - 160, x + 160, y + 160)
+    cv.box(MET2, x - 160, y - 160, x + 160, y + 160)
+
+
+def via2(cv, x, y):
+    cv.box(VIA2, x - 100, y - 100, x + 100, y + 100)
+    cv.box(MET2, x - 185, y - 185, x + 185, y + 185)
+    cv.box(MET3, x - 250, y - 250, x + 250, y + 250)
+
+
+def via3(cv, x, y):
+    cv.box(VIA3, x - 100, y - 100, x + 100, y + 100)
+    cv.box(MET3, x - 250, y - 250, x + 250, y + 250)
+    cv.box(MET4, x - 250, y - 250, x + 250, y + 250)
+
+
+def wire(cv, spec, x1, y1, x2, y2, width):
+    half = width // 2
+    if y1 == y2:
+        return cv.box(spec, min(x1, x2) - half, y1 - half, max(x1, x2) + half, y1 + half)
+    if x1 == x2:
+        return cv.box(spec, x1 - half, min(y1, y2) - half, x1 + half, max(y1, y2) + half)
+    raise ValueError("wire must be straight")
+
+
+# MOS device, fingers along x, contacted poly bar below (or above) the diffusion
+def mos(cv, x, y, w, l, nf=1, kind="n", vt="", side="bottom", bars=None):
+    device = Device()
+    device.origin = (x, y)
+    pitch = SD + l
+    length = nf * pitch + SD
+
+    def box(spec, x1, y1, x2, y2):
+        return cv.box(spec, x + x1, y + y1, x + x2, y + y2)
+
+    # draw diffusion and implants
+    box(DIFF, 0, 0, length, w)
+    box(NSDM if kind == "n" else PSDM, -125, -125, length + 125, w + 125)
+    if vt:
+        box({"lvt": LVTN, "hvt": HVTP}[vt], -180, -180, length + 180, w + 180)
+
+    # contact the source and drain strips
+    rows = fit(0, w, 170, 340, 60)
+    for index in range(nf + 1):
+        left = index * pitch
+        for row in rows:
+            box(LICON, left + 60, row, left + 230, row + 170)
+        low, high = stretch(rows[0] - 80, rows[-1] + 250, 350)
+        box(LI, left + 60, low, left + 230, high)
+        cuts = fit(low, high, 170, 360, 60)
+        for cut in cuts:
+            box(MCON, left + 60, cut, left + 230, cut + 170)
+        low, high = stretch(cuts[0] - 60, cuts[-1] + 230, 370)
+        device.sd.append(box(MET1, left + 30, low, left + 260, high))
+
+    # draw the gate fingers
+    if side == "bottom":
+        reach, bar_y, cut_y = (-170, w + 130), (-500, -170), (-420, -250)
+    elif side == "top":
+        reach, bar_y, cut_y = (-130, w + 170), (w + 170, w + 500), (w + 250, w + 420)
+    else:
+        reach, bar_y = (-130, w + 130), (0, w)
+    for finger in range(nf):
+        gate = finger * pitch + SD
+        box(POLY, gate, reach[0], gate + l, reach[1])
+    device.extent = (x - 125, y + min(bar_y[0], -125), x + length + 125, y + max(bar_y[1], w + 125))
+    if side is None:
+        return device
+
+    # contact the gates through poly bars
+    npc = None
+    for first, last in bars or [(0, nf - 1)]:
+        x1, x2 = stretch(first * pitch + SD, last * pitch + SD + l, 270)
+        box(POLY, x1, bar_y[0], x2, bar_y[1])
+        cuts = fit(x1, x2, 170, 340, 50)
+        for cut in cuts:
+            box(LICON, cut, cut_y[0], cut + 170, cut_y[1])
+        low, high = stretch(cuts[0] - 80, cuts[-1] + 250, 350)
+        device.gates.append(box(LI, low, cut_y[0], high, cut_y[1]))
+        span = (cuts[0] - 100, cuts[-1] + 270)
+        npc = span if npc is None else (min(npc[0], span[0]), max(npc[1], span[1]))
+    box(NPC, npc[0], cut_y[0] - 100, npc[1], cut_y[1] + 100)
+    return device
+
+
+# substrate and well taps
+def tap(cv, x1, y1, x2, y2, kind, metal=True, trim=0):
+    cv.box(TAP, x1, y1, x2, y2)
+    cv.box(PSDM if kind == "p" else NSDM, x1 - 125, y1 - 125, x2 + 125, y2 + 125)
+    horizontal = x2 - x1 >= y2 - y1
+    low, high = (x1, x2) if horizontal else (y1, y2)
+    cross = (y1 if horizontal else x1) + 60
+
+    def box(spec, along1, along2, across1, across2):
+        if horizontal:
+            return cv.box(spec, along1, across1, along2, across2)
+        return cv.box(spec, across1, along1, across2, along2)
+
+    cuts = fit(low + trim, high - trim, 170, 340, 120)
+    for cut in cuts:
+        box(LICON, cut, cut + 170, cross, cross + 170)
+    ends = (low + 60, high - 60) if trim else (cuts[0] - 80, cuts[-1] + 250)
+    box(LI, *ends, cross, cross + 170)
+    if not metal:
+        return None
+    cuts = fit(low + trim, high - trim, 170, 360, 120)
+    for cut in cuts:
+        box(MCON, cut, cut + 170, cross, cross + 170)
+    ends = (low + 30, high - 30) if trim else (cuts[0] - 60, cuts[-1] + 230)
+    return box(MET1, *ends, cross - 30, cross + 200)
+
+
+def ring(cv, x1, y1, x2, y2, kind, metal="nsew", width=290):
+    # surround the inner box with four tap strips
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    sides = {
+        "s": tap(cv, outer[0], outer[1], outer[2], y1, kind, "s" in metal),
+        "n": tap(cv, outer[0], y2, outer[2], outer[3], kind, "n" in metal),
+        "w": tap(cv, outer[0], outer[1], x1, outer[3], kind, "w" in metal, trim=width + 200),
+        "e": tap(cv, x2, outer[1], outer[2], outer[3], kind, "e" in metal, trim=width + 200),
+    }
+    if kind == "n":
+        cv.box(NWELL, outer[0] - 200, outer[1] - 200, outer[2] + 200, outer[3] + 200)
+    return outer, sides
+
+
+# Straight met2 tracks in named channels, joined across channels by met3 risers, most on the left.
+class Wiring:
+    def __init__(self, cv, risers, right):
+        self.cv = cv
+        self.channels = {}
+        self.reached = {}
+        self.riser_x = {net: right - i * RISER_PITCH for i, net in enumerate(risers)}
+        self.riser_y = {net: [] for net in risers}
+
+    def drop(self, net, x):
+        self.riser_x[net] = x
+        self.riser_y[net] = []
+
+    def channel(self, name, levels):
+        self.channels[name] = dict(levels)
+
+    def reach(self, name, net, x):
+        if net not in self.channels[name]:
+            raise ValueError(f"{net} has no track in channel {name}")
+        y = self.channels[name][net]
+        via1(self.cv, x, y)
+        self.reached.setdefault((name, net), []).append(x)
+        return y
+
+    def up(self, name, net, strip):
+        y = self.reach(name, net, centre(strip)[0])
+        self.cv.box(MET1, strip[0], strip[3] - 10, strip[2], y)
+
+    def down(self, name, net, x, top):
+        y = self.reach(name, net, x)
+        self.cv.box(MET1, x - 115, y, x + 115, top)
+
+    def finish(self):
+        channels = {}
+        for name, net in self.reached:
+            channels.setdefault(net, []).append(name)
+        for net, names in channels.items():
+            if len(names) > 1 and net not in self.riser_x:
+                raise ValueError(f"{net} is in channels {', '.join(names)} and needs a riser")
+        for (name, net), xs in self.reached.items():
+            y = self.channels[name][net]
+            if net in self.riser_x:
+                xs = xs + [self.riser_x[net]]
+                via2(self.cv, self.riser_x[net], y)
+                self.riser_y[net].append(y)
+            wire(self.cv, MET2, min(xs), y, max(xs), y, 320)
+        for net, ys in self.riser_y.items():
+            if ys:
+                wire(self.cv, MET3, self.riser_x[net], min(ys), self.riser_x[net], max(ys), 300)
+
+
+# charge units
+UNIT_W, UNIT_L = nm(12.5), nm(2.8)                        # X1.XMU1..XMU4: 50/2.8 as four fingers each
+UNIT_ORDER = [0, 1, 1, 2, 2, 3, 3, 4, 4, 4, 4, 3, 3, 2, 2, 1, 1, 0]  # 0 is a dummy
+
+
+def charge_array(cv, wiring, x, y):
+    nf = len(UNIT_ORDER)
+    device = mos(cv, x, y, UNIT_W, UNIT_L, nf=nf, kind="p", bars=[(0, 0), (1, nf - 2), (nf - 1, nf - 1)])
+    pitch = SD + UNIT_L
+    top = y + UNIT_W
+    inner = (x - 1000, y - 1500, x + nf * pitch + SD + 1000, top + 800)
+    outer, sides = ring(cv, *inner, "n", metal="sew")
+
+    # tie sources to the ring
+    rail = sides["s"]
+    for index in range(nf + 1):
+        if index % 2 == 1 or index in (0, nf):
+            strip = device.sd[index]
+            cv.box(MET1, strip[0], rail[1], strip[2], strip[1] + 10)
+
+    # tie dummy gates to their outer sources
+    for bar, strip in ((device.gates[0], device.sd[0]), (device.gates[2], device.sd[nf])):
+        px, py = centre(bar)
+        mcon(cv, px, py)
+        cv.box(MET1, min(px, strip[0]), py - 145, max(px, strip[2]), py + 145)
+
+    # join unit gates on pbias
+    bar = device.gates[1]
+    wiring.channel("array_gate", {"pbias": centre(bar)[1]})
+    for finger in range(1, nf - 1):
+        px = x + finger * pitch + SD + UNIT_L // 2
+        mcon(cv, px, centre(bar)[1])
+        wiring.reach("array_gate", "pbias", px)
+
+    # tie the ring to vdd
+    wiring.channel("array_ring", {"vdd": centre(sides["w"])[1]})
+    wiring.reach("array_ring", "vdd", centre(sides["w"])[0])
+    return device, outer
+
+
+def drain_contact(wiring, array, unit):
+    # take one unit's drains up to its track
+    for index in range(2, len(UNIT_ORDER), 2):
+        if UNIT_ORDER[index] == unit:
+            wiring.up("array_drain", f"u{unit}", array.sd[index])
+
+
+# discharge units
+DIS_W, DIS_L = nm(2.4), nm(13.5)                          # X4.XMU1A..XMU4B
+DIS_COLUMNS = (("XMU1A", "XMU2A", "XMU3A", "XMU4A"), ("XMU4B", "XMU3B", "XMU2B", "XMU1B"))
+DIS_GAP = 800
+DIS_CHANNEL = 3400
+
+
+def discharge_array(cv, wiring, x, y):
+    length = 2 * SD + DIS_L
+    pitch = DIS_W + DIS_GAP
+    left = x + 1500
+    columns = (left, left + length + DIS_CHANNEL)
+    rows = [y + 1400 + row * pitch for row in range(6)]
+    devices = {}
+
+    # place dummies at both ends of each column, one gate for the units
+    dummies = []
+    for column, names in zip(columns, DIS_COLUMNS):
+        dummies.append(mos(cv, column, rows[0], DIS_W, DIS_L, side="bottom"))
+        dummies.append(mos(cv, column, rows[5], DIS_W, DIS_L, side="top"))
+        for row, name in zip(rows[1:5], names):
+            devices[name] = mos(cv, column, row, DIS_W, DIS_L, side=None)
+        cv.box(POLY, column + SD, rows[1] - 130, column + SD + DIS_L, rows[4] + DIS_W + 130)
+
+    # strap ndis across both gates between units
+    contact_x = left - 800
+    straps = []
+    for row in rows[1:4]:
+        middle = row + DIS_W + DIS_GAP // 2
+        cuts = []
+        for column in columns:
+            for cut in fit(column + SD, column + SD + DIS_L, 170, 340, 50):
+                cv.box(LICON, cut, middle - 85, cut + 170, middle + 85)
+                cuts.append(cut)
+        cv.box(NPC, columns[0] + SD, middle - 185, columns[1] + SD + DIS_L, middle + 185)
+        cv.box(LI, contact_x - 85, middle - 85, cuts[-1] + 250, middle + 85)
+        mcon(cv, contact_x, middle)
+        straps.append(middle)
+    wire(cv, MET1, contact_x, straps[0], contact_x, straps[-1], 290)
+    wiring.channel("ndis", {"ndis": straps[0]})
+    wiring.reach("ndis", "ndis", contact_x)
+
+    # surround with a guard ring
+    right = columns[1] + length
+    inner = (x, y, right + 700, rows[5] + DIS_W + 1100)
+    outer, sides = ring(cv, *inner, "p")
+
+    # tie dummies to vss
+    for device, ring_side in zip(dummies, ("s", "n") * 2):
+        bar = device.gates[0]
+        mcon(cv, *centre(bar))
+        rail = sides[ring_side]
+        low = min(rail[1], device.sd[0][1])
+        high = max(rail[3], device.sd[0][3])
+        cv.box(MET1, device.sd[0][0], low, device.sd[-1][2], high)
+
+    # tie unit sources to the ring
+    for name in DIS_COLUMNS[1]:
+        strip = devices[name].sd[1]
+        cv.box(MET1, strip[0], strip[1], sides["e"][2], strip[3])
+
+    # cross the middle nodes in the channel
+    tracks = [columns[0] + length + 800 + 600 * unit for unit in range(4)]
+    for unit in range(4):
+        upper = devices[DIS_COLUMNS[0][unit]].sd[1]
+        lower = devices[f"XMU{unit + 1}B"].sd[0]
+        track = tracks[unit]
+        y_upper = upper[1] + 1700
+        y_lower = lower[1] + 700
+        wire(cv, MET1, upper[0], y_upper, track, y_upper, 320)
+        wire(cv, MET1, track, y_lower, lower[2], y_lower, 320)
+        via1(cv, track, y_upper)
+        via1(cv, track, y_lower)
+        wire(cv, MET2, track, y_upper, track, y_lower, 320)
+
+    # bring the unit drains and the ring out
+    levels = {f"m{unit + 1}": centre(devices[name].sd[0])[1] for unit, name in enumerate(DIS_COLUMNS[0])}
+    levels["vss"] = centre(dummies[0].sd[0])[1]
+    wiring.channel("dis_out", levels)
+    for unit, name in enumerate(DIS_COLUMNS[0]):
+        wiring.reach("dis_out", f"m{unit + 1}", centre(devices[name].sd[0])[0])
+    wiring.reach("dis_out", "vss", centre(sides["w"])[0])
+    return outer, sides
+
+
+# integration capacitor
+MIM_SIZE = nm(14)                                         # X3.XC1..XC4
+MIM_GAP = 2000
+
+
+def mim_unit(cv, x, y):
+    cv.box(CAPM, x, y, x + MIM_SIZE, y + MIM_SIZE)
+    cuts = fit(0, MIM_SIZE, 200, 400, 140)
+    for cut_x in cuts:
+        for cut_y in cuts:
+            cv.box(VIA3, x + cut_x, y + cut_y, x + cut_x + 200, y + cut_y + 200)
+    return cv.box(MET4, x + 75, y + 75, x + MIM_SIZE - 75, y + MIM_SIZE - 75)
+
+
+def mim_array(cv, x, y):
+    pitch = MIM_SIZE + MIM_GAP
+    span = pitch + MIM_SIZE
+    plate = cv.box(MET3, x, y, x + span + 2000, y + span + 2000)
+    x, y = x + 1000, y + 1000
+    for i in range(2):
+        for j in range(2):
+            mim_unit(cv, x + i * pitch, y + j * pitch)
+
+    # join the top plates
+    middle = MIM_SIZE // 2
+    for offset in (0, pitch):
+        cv.box(MET4, x + MIM_SIZE - 100, y + offset + middle - 1000, x + pitch + 100, y + offset + middle + 1000)
+        cv.box(MET4, x + offset + middle - 1000, y + MIM_SIZE - 100, x + offset + middle + 1000, y + pitch + 100)
+    return plate
+
+
+# Device rows: instance, device, w, l, fingers, source/drain nets left to right, gate net.
+# Fingers share source and drain strips, so a row of nets has one more entry than fingers.
+PMOS_ROW = [
+    ("X1.XMS1", "p", 5, 0.15, 2, "u1 x u1", "vss"),
+    ("X1.XMS2", "p", 5, 0.15, 2, "u2 x u2", "rng"),
+    ("X1.XMS3", "p", 5, 0.15, 2, "u3 x u3", "rng"),
+    ("X1.XMS4", "p", 5, 0.15, 2, "u4 x u4", "rng"),
+    ("X1.XMB1", "p", 5, 2.8, 1, "nb vdd", "pbias"),
+    ("X1.XMT", "p", 5, 2.8, 2, "tail vdd tail", "pbias"),
+    ("X1.XMA1", "plvt", 4, 1, 1, "da tail", "rs"),
+    ("X1.XMA2", "plvt", 4, 1, 1, "tail vgc_amp", "xs"),
+    ("X4.XMI2", "p", 1, 0.15, 1, "rng_b vdd", "rng"),
+    ("X4.XMI4", "p", 1, 0.15, 1, "dis_b vdd", "dis"),
+    ("X1.XMC", "plvt", 5, 0.5, 8, "x src " * 4 + "x", "vgc"),
+    ("X2.XDC2", "p", 0.42, 0.5, 1, "vdd gcap", "chg"),
+    ("X2.XMSC", "phvt", 5, 0.3, 4, "src cap src cap src", "gcap"),
+    ("X2.XMSR", "phvt", 5, 0.3, 4, "src rep src rep src", "grep"),
+    ("X2.XDR2", "p", 0.42, 0.5, 1, "grep vdd", "chg_b"),
+]
+
+NMOS_ROW = [
+    ("X1.XMD2", "n", 1, 0.15, 1, "u2 vss", "rng"),
+    ("X1.XMD3", "n", 1, 0.15, 1, "u3 vss", "rng"),
+    ("X1.XMD4", "n", 1, 0.15, 1, "u4 vss", "rng"),
+    ("X1.XMF1", "n", 2, 1, 1, "vdd xs", "x"),
+    ("X1.XMF2", "n", 2, 1, 1, "rs vdd", "vxref"),
+    ("X1.XMF3", "n", 2, 4, 1, "xs vss", "nb"),
+    ("X1.XMF4", "n", 2, 4, 1, "vss rs", "nb"),
+    ("X1.XMB2", "n", 2, 4, 1, "nb vss", "nb"),
+    ("X1.XML1", "n", 2, 2, 1, "da vss", "da"),
+    ("X1.XML2", "n", 2, 2, 1, "vss vgc_amp", "da"),
+    ("X3.XMRST", "n", 2, 0.15, 1, "cap rep", "rstcap"),
+    ("X2.XMR", "nlvt", 10, 1, 30, "rep vss " * 15 + "rep", "rep"),
+]
+
+IDIS_ROW = [
+    ("X4.XMJ2", "n", 1, 2, 1, "m2 j2", "vcasn"),
+    ("X4.XMD2", "n", 0.42, 1, 1, "j2 vdd", "rng"),
+    ("X4.XMJ3", "n", 1, 2, 1, "m3 j3", "vcasn"),
+    ("X4.XMD3", "n", 0.42, 1, 1, "j3 vdd", "rng"),
+    ("X4.XMJ4", "n", 1, 2, 1, "m4 j4", "vcasn"),
+    ("X4.XMD4", "n", 0.42, 1, 1, "j4 vdd", "rng"),
+    ("X4.XMG1", "n", 0.42, 1, 1, "vcasn gk", "rng_b"),
+    ("X4.XMG2", "n", 0.42, 1, 1, "gk vss", "rng"),
+    ("X4.XMI1", "n", 0.5, 0.15, 1, "rng_b vss", "rng"),
+    ("X4.XMI3", "n", 0.5, 0.15, 1, "dis_b vss", "dis"),
+    ("X4.XMK1", "n", 1, 2, 1, "m1 dout", "vcasn"),
+    ("X4.XMK2", "n", 1, 2, 1, "m2 dout", "gk"),
+    ("X4.XMK3", "n", 1, 2, 1, "m3 dout", "gk"),
+    ("X4.XMK4", "n", 1, 2, 1, "m4 dout", "gk"),
+    ("X4.XMSC", "n", 0.42, 0.15, 1, "cap dout", "dis"),
+    ("X4.XMSR", "n", 0.42, 0.15, 1, "dout rep", "dis_b"),
+    ("X1.XMCC", "n", 5, 20, 2, "vgc_amp vgc_amp vgc_amp", "vdd"),
+]
+
+# Tracks of each channel, nearest the row first
+PMOS_SD = "src cap rep vdd x u1 u2 u3 u4 nb tail da vgc_amp rng_b dis_b"
+PMOS_GATE = "rng vgc vss pbias rs xs dis"
+NMOS_SD = "rep cap vss vdd u2 u3 u4 xs rs nb da vgc_amp"
+NMOS_GATE = "rep rng x vxref nb da rstcap"
+IDIS_SD = "dout cap rep vss vdd m1 m2 m3 m4 j2 j3 j4 gk vcasn rng_b dis_b vgc_amp"
+IDIS_GATE = "vcasn gk rng rng_b dis dis_b vdd"
+
+# Nets that leave their channel, one met3 riser each, right to left; cap and rep drop from the pair
+RISERS = ("vdd vss pbias u1 u2 u3 u4 x nb da vgc_amp rng_b dis_b rng dis xs rs gk vcasn "
+          "m1 m2 m3 m4").split()
+
+PORTS = "vdd vss pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc_amp vgc".split()
+
+# Each steering pull-down sits under its pull-up, and gcap, grep, chg and chg_b stay out of the
+# channels. The pull-ups are weak, so wiring on these nets slows the turn-off edges of the pair.
+DRIVERS = [
+    ("X2.XDC1", "n", 1, 0.15, 1, "vss gcap", "chg"),
+    ("X2.XDR1", "n", 1, 0.15, 1, "grep vss", "chg_b"),
+]
+DRIVEN = {"X2.XDC1": ("X2.XDC2", "X2.XMSC"), "X2.XDR1": ("X2.XDR2", "X2.XMSR")}
+LOCAL = {"gcap", "grep", "chg", "chg_b"}
+DRIVER_SPACE = 4500
+
+
+def device_row(cv, wiring, name, entries, sd_tracks, gate_tracks, x, y, kind, reserve=0):
+    gate_nets = gate_tracks.split()
+    sd_nets = sd_tracks.split()
+
+    # reserve the gate channel below the row
+    first = y + 500
+    wiring.channel(name + "_gate", {net: first + (len(gate_nets) - 1 - i) * TRACK_PITCH
+                                    for i, net in enumerate(gate_nets)})
+    ring_bottom = y + max(500 + len(gate_nets) * TRACK_PITCH + 300, reserve)
+    base = ring_bottom + 290 + 1000
+
+    # place devices left to right on one baseline
+    devices = {}
+    cursor = x
+    for instance, flavour, w, l, nf, sd, gate in entries:
+        device = mos(cv, cursor + 125, base, nm(w), nm(l), nf, flavour[0], vt=flavour[1:])
+        device.name, device.nets, device.gate = instance, sd.split(), gate
+        assert len(device.nets) == nf + 1, instance
+        devices[instance] = device
+        cursor = device.extent[2] + ROW_GAP
+    tallest = max(device.extent[3] for device in devices.values())
+
+    # surround with a guard ring on its supply
+    inner = (x - 600, base - 1000, cursor - ROW_GAP + 600, tallest + 500)
+    outer, sides = ring(cv, *inner, kind, metal="w")
+    supply = "vdd" if kind == "n" else "vss"
+    wiring.channel(name + "_ring", {supply: centre(sides["w"])[1]})
+    wiring.reach(name + "_ring", supply, centre(sides["w"])[0])
+
+    # route sources and drains up, gates down
+    first = outer[3] + 500
+    wiring.channel(name + "_sd", {net: first + i * TRACK_PITCH for i, net in enumerate(sd_nets)})
+    for device in devices.values():
+        for net, strip in zip(device.nets, device.sd):
+            if net not in LOCAL:
+                wiring.up(name + "_sd", net, strip)
+        if device.gate not in LOCAL:
+            px, py = centre(device.gates[0])
+            mcon(cv, px, py)
+            wiring.down(name + "_gate", device.gate, px, py)
+    return devices, first + len(sd_nets) * TRACK_PITCH
+
+
+def drivers(cv, wiring, pmos):
+    # keep the ring 0.5 um under the row's well
+    base = next(iter(pmos.values())).origin[1]
+    well = base - 1000 - 290 - 200
+    top = well - 500 - 290
+
+    # place each pull-down with its gate under the pull-up's gate
+    pulls = {}
+    for instance, flavour, w, l, nf, sd, gate in DRIVERS:
+        upper = pmos[DRIVEN[instance][0]]
+        gate_x = centre(upper.gates[0])[0]
+        low = top - 300 - 500 - nm(w)
+        device = mos(cv, gate_x - SD - nm(l) // 2, low, nm(w), nm(l), nf, flavour, side="top")
+        device.name, device.nets, device.gate = instance, sd.split(), gate
+        pulls[instance] = device
+
+    # surround with a guard ring on vss, open to metal on the sides only
+    inner = (min(device.extent[0] for device in pulls.values()) - 600,
+             min(device.origin[1] for device in pulls.values()) - 600,
+             max(device.extent[2] for device in pulls.values()) + 600, top)
+    outer, sides = ring(cv, *inner, "p", metal="we")
+    vss_y = wiring.channels["pmos_gate"]["vss"]
+    assert outer[1] + 500 < vss_y < outer[3] - 500, "vss track misses the driver ring"
+    wiring.reach("pmos_gate", "vss", centre(sides["w"])[0])
+
+    labels = {}
+    for instance, device in pulls.items():
+        upper, switch = (pmos[name] for name in DRIVEN[instance])
+        driven = [net for net in device.nets if net in LOCAL][0]
+
+        # tie the source to the nearer ring side
+        strip = device.sd[device.nets.index("vss")]
+        side = sides["w"] if strip[0] < centre(inner)[0] else sides["e"]
+        cv.box(MET1, min(side[0], strip[0]), strip[1], max(side[2], strip[2]), strip[3])
+
+        # join the two gates straight across the rings
+        upper_x, upper_y = centre(upper.gates[0])
+        lower_x, lower_y = centre(device.gates[0])
+        assert upper_x == lower_x, instance
+        mcon(cv, upper_x, upper_y)
+        mcon(cv, lower_x, lower_y)
+        wire(cv, MET1, upper_x, upper_y, lower_x, lower_y, 230)
+        labels[device.gate] = (MET1, upper_x, snap((upper_y + lower_y) // 2))
+
+        # join both drains and the switch gate on met2
+        drain_x, drain_y = centre(upper.sd[upper.nets.index(driven)])
+        lower_x, lower_y = centre(device.sd[device.nets.index(driven)])
+        gate_x, gate_y = centre(switch.gates[0])
+        mcon(cv, gate_x, gate_y)
+        for point in ((drain_x, drain_y), (lower_x, lower_y), (gate_x, gate_y)):
+            via1(cv, *point)
+        wire(cv, MET2, drain_x, drain_y, drain_x, lower_y, 200)
+        wire(cv, MET2, drain_x, gate_y, gate_x, gate_y, 200)
+        wire(cv, MET2, drain_x, lower_y, lower_x, lower_y, 200)
+    return labels
+
+
+def build(cv):
+    x = len(RISERS) * RISER_PITCH + 2000
+    wiring = Wiring(cv, RISERS, x - 2000)
+
+    # place the discharge array and capacitor at the bottom
+    dis_outer, dis_sides = discharge_array(cv, wiring, x, 0)
+    mim_x = dis_outer[2] + 2000
+    plate = mim_array(cv, mim_x, 0)
+    print("tac_core: discharge array and capacitor placed")
+
+    # tie the bottom plate to the discharge ring
+    for level in range(dis_sides["e"][1] + 2000, dis_sides["e"][3] - 1000, 4000):
+        via2(cv, plate[0] + 500, level)
+        wire(cv, MET2, plate[0] + 500, level, centre(dis_sides["e"])[0], level, 370)
+        via1(cv, centre(dis_sides["e"])[0], level)
+
+    # stack the device rows
+    y = max(dis_outer[3], plate[3]) + 1000
+    idis, y = device_row(cv, wiring, "idis", IDIS_ROW, IDIS_SD, IDIS_GATE, x, y, "p")
+    nmos, y = device_row(cv, wiring, "nmos", NMOS_ROW, NMOS_SD, NMOS_GATE, x, y, "p")
+    pmos, y = device_row(cv, wiring, "pmos", PMOS_ROW, PMOS_SD, PMOS_GATE, x, y, "n", reserve=DRIVER_SPACE)
+    labels = drivers(cv, wiring, pmos)
+    print(f"tac_core: rows placed with {len(idis)}, {len(nmos)} and {len(pmos)} devices, {len(DRIVERS)} drivers")
+
+    # drop cap and rep from the middle of their switches
+    for net, instance in (("cap", "X2.XMSC"), ("rep", "X2.XMSR")):
+        extent = pmos[instance].extent
+        wiring.drop(net, snap((extent[0] + extent[2]) // 2))
+
+    # take the top plate up to the cap riser on met4
+    cap_x = wiring.riser_x["cap"]
+    top_y = plate[3] + 700
+    unit_x = mim_x + 1000 + MIM_SIZE // 2
+    via3(cv, cap_x, top_y)
+    wire(cv, MET4, cap_x, top_y, unit_x, top_y, 1000)
+    wire(cv, MET4, unit_x, top_y, unit_x, plate[3] - 1000 - MIM_SIZE // 2, 1000)
+    wiring.riser_y["cap"].append(top_y)
+
+    # place the charge array, drains to tracks above
+    array, outer = charge_array(cv, wiring, x + 1000, y + 2500)
+    first = outer[3] + 500
+    wiring.channel("array_drain", {f"u{unit}": first + (unit - 1) * TRACK_PITCH for unit in range(1, 5)})
+    drain_contact(wiring, array, 1)
+    drain_contact(wiring, array, 2)
+    drain_contact(wiring, array, 3)
+    drain_contact(wiring, array, 4)
+
+    print("tac_core: charge array placed")
+
+    wiring.finish()
+    print(f"tac_core: {len(wiring.reached)} tracks joined by {sum(1 for ys in wiring.riser_y.values() if ys)} risers")
+
+    # label ports on the driver gates, on their risers, or on the track of a net without one
+    for net in PORTS:
+        if net in labels:
+            spec, label_x, label_y = labels[net]
+            cv.text(spec, net, label_x, label_y)
+            continue
+        if net in wiring.riser_x and wiring.riser_y[net]:
+            cv.text(MET3, net, wiring.riser_x[net], max(wiring.riser_y[net]))
+            continue
+        for (name, track), xs in wiring.reached.items():
+            if track == net:
+                cv.text(MET2, net, min(xs), wiring.channels[name][net])
+                break
+        else:
+            raise ValueError(f"port {net} is not drawn")
+
+
+def write_png(layout_path, png_path, width=1000):
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(layout_path), True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.cellview(0).cell.dbbox()
+    height = int(width * box.height() / box.width())
+    png_path.parent.mkdir(parents=True, exist_ok=True)
+    view.save_image_with_options(str(png_path), width, height, 0, 1, 0, box, False)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw tac_core into a GDS file.")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "tac_core.gds"))
+    parser.add_argument("--png", help="also write a picture of the layout")
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tac_core")
+    build(Canvas(cell))
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = cell.bbox()
+    print(f"tac_core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um written to {out}")
+    if args.png:
+        write_png(out, Path(args.png))
+        print(f"tac_core: picture written to {args.png}")
+
+
+if __name__ == "__main__":
+    main()
