@@ -44,7 +44,7 @@ set wr_vecnames
 
 * Build the trigger offsets from edge 1
 setplot const
-compose near start=-400e-12 stop=400e-12 step=10e-12
+compose near start=-200e-12 stop=200e-12 step=10e-12
 compose far values (-3e-9) (-2e-9) (-1e-9) 1e-9 2e-9 3e-9
 let count_near = length(near)
 let count = count_near + length(far)
@@ -60,7 +60,7 @@ while step < count
   alterparam toff = $&offset
   reset
   save trig clk chg stop vdd
-  tran 20p 28.5n
+  tran 50p 28.5n
 
   * Name the file with a three-digit step index
   if step < 10

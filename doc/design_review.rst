@@ -5,8 +5,8 @@ The plan of the channel was reviewed before any circuit existed, and again later
 plan against the specification. The table keeps each fault that was shown with a failing case, how
 severe it is, the fix now in the design, and the bench or test that covers it. A row that says
 "not yet" names the part that is still to be built, and the same part stands in signoff/pending.
-The window, idis and steer benches hold no row. `make review` runs them at the three corners as
-part of `make check`, and their figures are printed but not judged.
+Under "Covered by" a row name means that the row judges the figure in every `signoff run`. A
+figure that a bench only prints is said to be printed.
 
 First review
 ------------
@@ -26,8 +26,9 @@ First review
      - serious
      - FF1 is clocked by a replica of the trigger flip-flop's clock-to-output path with 10 fF more
        load, which covers FF1's setup time. FF2 stays on the clock.
-     - window bench (decision band and boundary); inl and conv judge every code against the
-       specification's interval.
+     - window_boundary row (the window bench's decision boundary, with the core as the load of chg);
+       the decision band is printed. inl and conv judge every code against the specification's
+       interval.
    * - 2
      - The model has only the currents, the capacitance and the comparator delay, while the stop
        path and the switches add several LSB.
@@ -40,8 +41,8 @@ First review
      - serious
      - rst_req closes the switch from the trip through DONE and SETTLE and after reset. The window
        opens it at the trigger (the trigger itself counts as started), rst_n clears the window.
-     - tests/ctrl_tb.sv asserts rst_n in every state; tac bench. A transistor case with a reset in
-       RAMP is not yet run.
+     - tests/ctrl_tb.sv asserts rst_n in every state; abort_valid, abort_restart and
+       abort_function rows (abort bench, a reset in the middle of the ramp on transistors).
    * - 4
      - The XSPICE bridge defaults (2.0 V input high, 1.0 V output high) hang the control.
      - serious
@@ -57,7 +58,8 @@ First review
      - The discharge stack ran out of headroom near the replica at ff_hot in range 1.
      - serious
      - Moderate-inversion stack with a weak-inversion cascode, needing about 0.25 V.
-     - idis bench (capacitor at the replica level, both ranges, every corner).
+     - discharge_sag_r0 and discharge_sag_r1 rows (idis bench, the real ramp down to the replica,
+       both ranges, every corner).
    * - 7
      - Offsets and gain error overran a 32-count pedestal.
      - serious
@@ -85,13 +87,15 @@ First review
      - The CPU estimate left out the reruns of planted faults.
      - minor
      - Faults will aim at one-corner or short benches. The README records the measured rate.
-     - README (CI wall time); faults not yet planted.
+     - The two planted faults of the core aim at the short stab bench and at LVS. The CI wall time
+       and the simulation's core-minutes are printed in the README.
    * - 12
      - The charge delivered in the end-of-charge crossing varies with the interval because the
        replica droops during the charge.
      - minor
-     - Make-before-break drivers and regular-Vth switches that keep src above the ramp top.
-     - steer bench (crossing charge at the shortest and longest interval); inl and inl_fine rows.
+     - Make-before-break drivers and a high-threshold pair that stays saturated, so src sits flat
+       above the ramp top.
+     - inl, inl_fine and core_inl rows; the steer bench prints the crossing charge at T and 2T.
 
 Second review
 -------------
@@ -125,53 +129,94 @@ Second review
        and its rows discard (no valid from the early trigger) and discard_exercised (the early
        trigger did raise stop); tests/ctrl_tb.sv discard cases.
 
-Review runs
------------
+Third review
+------------
 
-Figures printed by `make review` in the clean-clone CI run of 2026-12-20 (schematic, no row holds
-them).
+The landed first cut was reviewed from its netlists, benches and post scripts, with short runs at
+one corner at a time. Findings 1 to 3 are faults of the core and were repaired before it was drawn.
 
 .. list-table::
    :header-rows: 1
+   :widths: 4 30 8 30 28
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - Window decision band (ps)
-     - 20
-     - 20
-     - 30
-   * - Window boundary after the edge (ps)
-     - 17
-     - 17
-     - 27
-   * - Trigger to chg (ps)
-     - 521
-     - 845
-     - 407
-   * - Discharge, range 0, capacitor at the replica (nA)
-     - 498
-     - 495
-     - 489
-   * - Discharge sag over the ramp, range 0 (%)
-     - 0.34
-     - 0.14
-     - 1.05
-   * - Discharge ratio, range 0 over range 1
-     - 4.002
-     - 4.002
-     - 3.951
-   * - Largest source step at a steering edge (%)
-     - 5.1
-     - 13.4
-     - 4.0
-   * - Crossing charge, shortest and longest interval (fC)
-     - 4.9, 1.2
-     - 8.1, 2.4
-     - 3.0, 1.1
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At the ss_cold ramp top the cascode left saturation and the charge current drooped 4.8% over
+       the last 3 ns of a long charge, because src followed the capacitor up through a steering
+       switch in triode.
+     - serious
+     - hvt 20/0.3 steering pair that stays saturated up to the ramp top, replica 300/1, cascode
+       40/0.5, vxref 0.05 V closer to vdd. src now sits 0.097 V under x at the ss_cold ramp top,
+       not the 0.15 V aimed at (signoff/pending, charge_headroom).
+     - charge_droop row (steer bench, charge current at the corner's ramp top against the start of
+       the measured half, within 0.5%) and charge_droop_ss_hot (the same at ss_cold and 70 C).
+   * - 2
+     - In range 0 at ff_hot the off PMOS dumps of the discharge source leaked 2.2 nA each, so the
+       4:1 step was 3.951 and the leak moved over the ramp.
+     - serious
+     - Each unit keeps its own cascode. Range 1 dumps units 2 to 4 through cascodes of their own and
+       NMOS switches held 0.2 V under their sources in range 0, which leak femtoamperes.
+     - discharge_ratio row (within 0.2% of 4), discharge_sag_r0 and discharge_sag_r1 rows (under
+       0.3%), idis bench over the real ramp, every corner.
+   * - 3
+     - The nodes parked at the replica charged from the capacitor when dis rose, 1.07% of the held
+       level in range 0 against 0.38% in range 1 at ff_hot, and vcasn was kicked by 31 mV.
+     - serious
+     - The cascodes sit on the unit drains with their drains on dout, narrow, with a minimum
+       steering pair, so only dout swings and it carries the same capacitance in both ranges.
+     - rampstart_growth row (rampstart bench, the growth of the loss with the held level, range 0
+       less range 1, within 0.1%); the losses at two levels in each range are printed.
+   * - 4
+     - stab held the capacitor at 0.45 and 1.05 V at every corner, below the replica and below the
+       ss_cold ramp top.
+     - serious as practice
+     - stab holds the capacitor at the corner's replica and at the replica plus 800 fC over the
+       capacitance it measures, in both ranges.
+     - stability row.
+   * - 5
+     - steer's step figure looked only within 3 ns of each edge and missed a droop late in the
+       charge.
+     - serious as practice
+     - The droop figure compares the current at the ramp top with the start of the measured half.
+     - charge_droop row.
+   * - 6
+     - noise fed the comparator's reference input from an ideal source, so the replica's own noise
+       was missing.
+     - serious as practice
+     - The comparator's reference is the core's replica node, in the ramp state.
+     - noise row.
+   * - 7
+     - The conversion-time figures were taken at the longest conv interval (1.97 T), not at 2T.
+     - minor
+     - conv fits the four conversion times against their intervals and reports the time at 2T.
+     - conversion_time_r0 and conversion_time_r1 rows.
+   * - 8
+     - Nothing judged the window's decision boundary, on which finding 1 of the first review rests.
+     - moderate
+     - The boundary is a row at every corner.
+     - window_boundary row.
 
-The crossing charge moves by 3.7 fC at tt and 5.7 fC at ss_cold between the shortest and longest
-interval, about ten times the 0.5 fC that the 0.5 LSB stretch would allow from this term alone. The
-INL rows still meet their limits (0.46 LSB worst, at ss_cold), so the crossing is not yet the
-limiting error, but it is the first term to reduce when the stretch row is pursued.
+Found while drawing the core
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The window bench loaded chg with 20 fF, more than the channel does, so it placed the
+       decision boundary 17 ps after the edge while the channel's own was 77 ps after it: a trigger
+       50 ps after an edge read 121 LSB low at tt.
+     - serious
+     - The window bench loads chg with the core and the channel's wire loads, and the replica's
+       load in tac_window was cut to match the real load of chg.
+     - window_boundary row.

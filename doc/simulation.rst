@@ -84,6 +84,12 @@ Changes
 
 A larger step cap (2 ns in conv) gave 16% fewer points but no shorter run, so conv keeps 1 ns.
 
+The window bench now loads chg with the core itself, which made each of its transients several
+times slower. Its trigger steps cover 200 ps on either side of the edge in place of 400 ps, since
+the window_boundary row bounds the boundary at 100 ps, and its step cap is 50 ps in place of 20 ps.
+At tt the boundary came out at 6.98 ps with either cap and the band at 10 ps, and a corner takes
+about 4.3 minutes.
+
 Accuracy
 --------
 

@@ -21,9 +21,9 @@ xtrig_clr stop rst_n vss vss vdd vdd tff_clr_b sky130_fd_sc_hd__nor2b_1         
 * falling clock edge. The pulse must end well before the next rising edge to
 * avoid a reset-recovery race that would move the replica edge.
 xrep_ff gclk vdd rep_clr_b vss vss vdd vdd clk_rep clk_rep_b sky130_fd_sc_hd__dfrbp_1  $ same cell as the trigger flop
-crep_load clk_rep vss 8f     $ matches the steering drivers and wire load on chg
+crep_load clk_rep vss 11f    $ matches the steering drivers and wire load on chg
 crep_setup clk_rep vss 10f   $ delays the replica by about the setup time of ff1, centres the boundary at every corner
-crep_load_b clk_rep_b vss 8f   $ matches the load on chg_b
+crep_load_b clk_rep_b vss 11f  $ matches the load on chg_b
 xclk_inv gclk vss vss vdd vdd clk_n sky130_fd_sc_hd__inv_1
 xclk_dly gclk vss vss vdd vdd clk_late sky130_fd_sc_hd__dlygate4sd3_1       $ 0.3 to 0.45 ns pulse, released 2.5 ns before the next edge at 160 MHz
 xrep_clr clk_n clk_late rst_n vss vss vdd vdd rep_clr_b sky130_fd_sc_hd__a21boi_0  $ pulse gate, rst_n also clears the replica

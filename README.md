@@ -86,15 +86,16 @@ full-scale ramp; noise bench of the same run).
 ## Using it
 
 You need ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys, Python 3 with numpy, scipy,
-pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. A run that ends
-`SIGNOFF OPEN` has items that still stand in `signoff/pending`.
+pytest and matplotlib, the SKY130 PDK under `$PDK_ROOT`, a Python with the klayout module in
+`$PYTHON_EXE`, Magic and Netgen, and `signoff`, the project's sign-off command. Only a last line of
+`SIGNOFF PASS` from `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has items that still
+stand in `signoff/pending`.
 
 The two commands you will use most:
 
 | Command | What it does |
 |---|---|
-| `make tac` | Builds the control and runs one range-0 conversion at 1.5 clock periods on the typical corner, printing the code |
+| `make tac` | Builds the control, draws the core and runs one range-0 conversion at 1.5 clock periods on the typical corner, printing the code |
 | `make check` | Runs the tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 Other targets:
@@ -103,32 +104,44 @@ Other targets:
 |---|---|
 | `make tac CORNER=ss TEMP=0 RANGE=0` | One conversion at another corner (tt, ss or ff), temperature and range |
 | `make sweep RANGE=1` | The end-of-charge voltage at 16 trigger phases with its INL, then the four full conversions of each range with their codes and conversion times |
+| `make layout` | Draws tac_core into build/gds/tac_core.gds with layout/tac_core.py, then runs signoff's DRC and LVS on it |
+| `make gds` | Only draws the core |
 | `make cosim` | Builds the control's co-simulation library into build/cosim |
 | `make synth-check` | Synthesises the control with Yosys |
-| `make plots` | Reruns the steering bench and redraws doc/plots/steering.png |
+| `make plots` | Reruns the steering bench, redraws doc/plots/steering.png and the layout picture doc/plots/tac_core_layout.png |
 | `make test` | Runs the pytest suite |
 
-`.ci/run` installs what is missing, builds everything from source and calls `make check`.
+`.ci/run` installs what is missing, builds everything from source and calls `make check`. Every
+bench of signoff/tac.toml runs on the extracted core, so `make tac` and `make sweep` draw it first.
 
 ## Blocks
 
 Each block is a hand-written SPICE subcircuit in spice/, with the reason for each size beside the
-device. tac_core and tac_channel are hierarchy files that the benches include.
+device. tac_core is the drawn block: it holds tac_isrc, tac_steer, tac_cap and tac_idis, and
+layout/tac_core.py draws it. tac_channel is the hierarchy file that the channel benches include.
 
 | Block | Contents |
 |---|---|
-| tac_bias | 8 uA input diode, pbias diode at half a charge unit with 13 pF of MOS capacitance, vxref from a poly resistor, nbias for the comparator, a 0.5 uA discharge reference into four unit stacks, vcasn |
-| tac_isrc | four separate 50/2.8 PMOS units of 16 uA, drain switches that dump three units to vss in range 1, one lvt cascode regulated to vxref by a follower-shifted PMOS amplifier |
-| tac_steer | regular-Vth PMOS pair with make-before-break drivers, lvt replica diode (60/0.4) |
+| tac_bias | 8 uA input diode, pbias diode at half a charge unit with 13 pF of MOS capacitance, vxref from a poly resistor, nbias for the comparator, a 0.5 uA discharge reference (ndis) into four unit stacks, vcasn |
+| tac_isrc | four separate 50/2.8 PMOS units of 16 uA, drain switches that dump three units to vss in range 1, one 40/0.5 lvt cascode regulated to vxref by a follower-shifted PMOS amplifier |
+| tac_steer | hvt 20/0.3 PMOS pair with make-before-break drivers, lvt replica diode (300/1) |
 | tac_cap | four 14x14 um cap_mim_m3_1 units (1.62 pF), NMOS reset switch to the replica |
-| tac_idis | four 125 nA units, each two 2.4/13.5 NMOS in series under a weak-inversion cascode, range switches above the cascodes, NMOS steering pair |
+| tac_idis | four 125 nA units, each two 2.4/13.5 NMOS in series under its own weak-inversion cascode, dump cascodes and NMOS dump switches for range 1, minimum NMOS steering pair |
 | tac_comp | two-stage comparator with an lvt PMOS pair, kit inverter on the output |
 | tac_window | trigger flip-flop, FF1 on a replica of its clock-to-output path, FF2 on the clock, clock gate, reset request, all sky130_fd_sc_hd cells |
 | tac_ctrl | rtl/tac_ctrl.sv in ngspice through d_cosim, one bridge card with levels from vdd, kit buffers on the outputs |
 
 The range switches keep every unit of both sources biased and dump the unused ones at their drains,
-so a change of range does not disturb pbias or the discharge bias. The regulation loop of the charge
-source closes outside tac_isrc (vgc_amp to vgc), so the stability bench can break it.
+so a change of range does not disturb pbias or the discharge bias. The discharge units keep their
+drains at the same level in both ranges, so only dout swings when the ramp starts, with the same
+capacitance in both ranges. The regulation loop of the charge source leaves tac_core on two pins
+(vgc_amp and vgc) that tac_channel joins, so the stability bench can break it on the extracted
+layout too.
+
+The steering pair is high-threshold, so the switch that carries the charge current stays saturated
+up to the ramp top at every corner and src sits flat at 1.24 to 1.33 V. At the ss_cold ramp top src
+is 0.097 V under x, less than the 0.15 V aimed at, so the cascode runs in triode there and the
+saturated switch cascodes the units (doc/failures.rst).
 
 ## Conversion control
 
@@ -177,43 +190,54 @@ vdd and drive 0 to vdd with 10 ps delays, and each output reaches its pin throug
 
 Each bench is a plain ngspice deck in benches/. Python in tac/ measures what the decks write
 (`python3 -m tac.post BENCH`, run by signoff after each run). Every code is judged against the
-specification's interval, from the trigger to the second rising clock edge after it.
+specification's interval, from the trigger to the second rising clock edge after it. The channel
+benches share benches/channel_fixture.spice (supply, bias current, the channel and its pin loads).
 
 | Bench | Prints |
 |---|---|
 | tac | code, interval_ns, code_error, tconv_us, power_mw |
 | inl | inl_lsb over 16 phases of range 0, gain and held voltages |
-| conv | four codes a range, code_step_min, slope_ratio, tconv_r0_us, tconv_r1_us (range 1 first, then range 0 right after the range settle) |
-| noise | sigma_t_ps, an estimate from .noise (ngspice has no periodic noise analysis), with each source and the flicker limit it uses |
-| stab | pm_deg, the worst of both ranges and both ends of the ramp |
-| startup | settle_us after a 1 us supply ramp |
-| window | decision band and boundary as the trigger steps across an edge in 10 ps steps |
-| idis | discharge current with the capacitor at the replica level and 0.5 V above, both ranges |
-| steer | source current step at each steering edge, charge delivered in the end-of-charge crossing at the shortest and longest interval |
+| conv | four codes a range, code_step_min, slope_ratio, and tconv_r0_us and tconv_r1_us at the full scale of 2T, fitted from the four conversion times (range 1 first, then range 0 right after the range settle) |
+| noise | sigma_t_ps, an estimate from .noise (ngspice has no periodic noise analysis), with each source and the flicker limit it uses; the comparator's reference is the replica itself |
+| stab | pm_deg, the worst of both ranges with the capacitor held at the replica and at the replica plus the corner's full-scale ramp |
+| startup | settle_us after a 1 us supply ramp, with the capacitor held mid-ramp |
+| window | decision band and boundary as the trigger steps across an edge in 10 ps steps, with the core as the load of chg |
+| idis | discharge current over the real ramp in both ranges, its sag, and the ratio of the ranges against 4 |
+| steer | droop_pct, the charge current at the corner's ramp top against the start of the measured half, from the slope of the capacitor, and the charge delivered in the end-of-charge crossing at T and 2T |
+| rampstart | held voltage lost at the start of the ramp, at two levels in each range, and how that loss grows with the level in each range |
 | settle | the first range-0 code after a change from range 1 against a settled code at the same interval |
 | discard | what a trigger in the first cycle after arming leaves (stops, valid pulses) and the code of the next normal conversion |
-
-The window, idis and steer benches hold no row, so `signoff run` skips them and `make review` (part
-of `make check`) runs them at the three corners.
+| abort | rst_n asserted in the middle of the ramp: valid pulses of the aborted conversion, the capacitor against the replica before the next charge, and the next conversion's code |
+| core | inl_lsb of the drawn core alone from 16 charge times over T to 2T in range 0 (signoff/tac_core.toml) |
 
 Kit standard cells are simulated from the kit's own transistor netlists, which carry no junction
-areas. Every device of the project's own blocks has its areas and perimeters, and the nets between
-blocks carry estimated wire loads.
+areas. tac_core is simulated from its extracted layout (capacitance only). Every other device of
+the project's own blocks has its areas and perimeters, and the nets between blocks carry estimated
+wire loads in tac_channel.
+
+## Layout
+
+layout/tac_core.py draws tac_core with klayout.db (`make layout`). The four charge units are split
+into 16 fingers of 12.5/2.8 in one common-centroid row (11223344 44332211) with dummies at both
+ends, so the range-1 unit shares the centroid of all four. The eight discharge devices sit in two
+columns with each unit's two devices placed point-symmetric about the centre, with dummies at both
+ends. The steering pair and its drivers are drawn mirror-symmetric, and the four MIM units sit in a
+2x2 array with the top plate on cap. Every device array and row has its own guard ring, and every
+port is labelled on metal in the top cell.
+
+LAYOUT_FIGURES
+
+![tac_core layout](doc/plots/tac_core_layout.png)
 
 ## Simulation time
 
-One full-scale range-0 conversion simulates in about 2.5 minutes, and the conv bench (30.75 us
-of transient, eight conversions and a range change) in about 17 minutes. That is about 32 s of wall
-time per simulated microsecond on one core while eight runs share the machine (conv at tt in the
-results run). The window gates its own clock through the ramp, because its flip-flops toggling on
-every edge made the first runs five times slower. `signoff run` took 39 minutes on 8 cores, most of
-it the 13 conv runs (three corners and ten mismatch samples). A clean-clone run of `.ci/run` on 8 cores
-took 46 minutes, of which about 40 are `signoff run`, 1 is pytest with the cosim build and 5 are the
-review runs. That is over the 30 minutes aimed at.
+SIMULATION_TIME
 
 ## Documents
 
 - doc/design_review.rst: the review findings, their fixes and what covers them
 - doc/failures.rst: design failures met on the way, with cause and fix
-- doc/plots/steering.png: one full-scale charge, with the source current into the capacitor and
-  into the replica, the common node, the capacitor and the replica
+- doc/simulation.rst: where the simulation time goes, the settings that cut it and their accuracy
+- doc/plots/steering.png: one full-scale charge on the extracted core, with the current into the
+  capacitor, chg, the capacitor and the replica
+- doc/plots/tac_core_layout.png: the drawn core
