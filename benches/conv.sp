@@ -2,16 +2,17 @@ TAC full conversions, range 1 then range 0
 .include channel_fixture.spice
 
 * Four phases a range, (k + 0.5) T/16 after a clock edge for k = 0, 5, 10, 15.
-* Each conversion gets a slot of 128 t/T + 35 cycles, so the control is armed
-* about ten cycles before the next trigger. The first range-0 trigger follows
-* the control's range settle.
+* Each conversion gets a slot of 128 t/T + 45 cycles. A slot ten cycles shorter
+* lost a trigger on the extracted core with one mismatch sample, whose offset
+* left the control only four cycles from valid to the next trigger. The first
+* range-0 trigger follows the control's range settle.
 .param period_slow=25n
 .param period_fast=6.25n
 .param first_slow={10*period_slow}
-.param switch_time={first_slow + 908*period_slow + 17n}
+.param switch_time={first_slow + 948*period_slow + 17n}
 .param fast_start={switch_time - 17n - 2*period_fast}
 .param first_fast={switch_time - 17n + 140*period_fast}
-.param stop_time={first_fast + 908*period_fast}
+.param stop_time={first_fast + 948*period_fast}
 
 * two clocks, switched while both are low
 * The fast clock starts two of its periods before the switch, because its
@@ -25,20 +26,20 @@ Rclk clk_src clk 1k
 Vtrig trig_src 0 pwl(
 + {first_slow + 0*period_slow + 0.5*period_slow/16} 0 {first_slow + 0*period_slow + 0.5*period_slow/16 + 100p} {vdd}
 + {first_slow + 0*period_slow + 0.5*period_slow/16 + 3n} {vdd} {first_slow + 0*period_slow + 0.5*period_slow/16 + 3.1n} 0
-+ {first_slow + 287*period_slow + 5.5*period_slow/16} 0 {first_slow + 287*period_slow + 5.5*period_slow/16 + 100p} {vdd}
-+ {first_slow + 287*period_slow + 5.5*period_slow/16 + 3n} {vdd} {first_slow + 287*period_slow + 5.5*period_slow/16 + 3.1n} 0
-+ {first_slow + 534*period_slow + 10.5*period_slow/16} 0 {first_slow + 534*period_slow + 10.5*period_slow/16 + 100p} {vdd}
-+ {first_slow + 534*period_slow + 10.5*period_slow/16 + 3n} {vdd} {first_slow + 534*period_slow + 10.5*period_slow/16 + 3.1n} 0
-+ {first_slow + 741*period_slow + 15.5*period_slow/16} 0 {first_slow + 741*period_slow + 15.5*period_slow/16 + 100p} {vdd}
-+ {first_slow + 741*period_slow + 15.5*period_slow/16 + 3n} {vdd} {first_slow + 741*period_slow + 15.5*period_slow/16 + 3.1n} 0
++ {first_slow + 297*period_slow + 5.5*period_slow/16} 0 {first_slow + 297*period_slow + 5.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 297*period_slow + 5.5*period_slow/16 + 3n} {vdd} {first_slow + 297*period_slow + 5.5*period_slow/16 + 3.1n} 0
++ {first_slow + 554*period_slow + 10.5*period_slow/16} 0 {first_slow + 554*period_slow + 10.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 554*period_slow + 10.5*period_slow/16 + 3n} {vdd} {first_slow + 554*period_slow + 10.5*period_slow/16 + 3.1n} 0
++ {first_slow + 771*period_slow + 15.5*period_slow/16} 0 {first_slow + 771*period_slow + 15.5*period_slow/16 + 100p} {vdd}
++ {first_slow + 771*period_slow + 15.5*period_slow/16 + 3n} {vdd} {first_slow + 771*period_slow + 15.5*period_slow/16 + 3.1n} 0
 + {first_fast + 0*period_fast + 0.5*period_fast/16} 0 {first_fast + 0*period_fast + 0.5*period_fast/16 + 100p} {vdd}
 + {first_fast + 0*period_fast + 0.5*period_fast/16 + 3n} {vdd} {first_fast + 0*period_fast + 0.5*period_fast/16 + 3.1n} 0
-+ {first_fast + 287*period_fast + 5.5*period_fast/16} 0 {first_fast + 287*period_fast + 5.5*period_fast/16 + 100p} {vdd}
-+ {first_fast + 287*period_fast + 5.5*period_fast/16 + 3n} {vdd} {first_fast + 287*period_fast + 5.5*period_fast/16 + 3.1n} 0
-+ {first_fast + 534*period_fast + 10.5*period_fast/16} 0 {first_fast + 534*period_fast + 10.5*period_fast/16 + 100p} {vdd}
-+ {first_fast + 534*period_fast + 10.5*period_fast/16 + 3n} {vdd} {first_fast + 534*period_fast + 10.5*period_fast/16 + 3.1n} 0
-+ {first_fast + 741*period_fast + 15.5*period_fast/16} 0 {first_fast + 741*period_fast + 15.5*period_fast/16 + 100p} {vdd}
-+ {first_fast + 741*period_fast + 15.5*period_fast/16 + 3n} {vdd} {first_fast + 741*period_fast + 15.5*period_fast/16 + 3.1n} 0)
++ {first_fast + 297*period_fast + 5.5*period_fast/16} 0 {first_fast + 297*period_fast + 5.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 297*period_fast + 5.5*period_fast/16 + 3n} {vdd} {first_fast + 297*period_fast + 5.5*period_fast/16 + 3.1n} 0
++ {first_fast + 554*period_fast + 10.5*period_fast/16} 0 {first_fast + 554*period_fast + 10.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 554*period_fast + 10.5*period_fast/16 + 3n} {vdd} {first_fast + 554*period_fast + 10.5*period_fast/16 + 3.1n} 0
++ {first_fast + 771*period_fast + 15.5*period_fast/16} 0 {first_fast + 771*period_fast + 15.5*period_fast/16 + 100p} {vdd}
++ {first_fast + 771*period_fast + 15.5*period_fast/16 + 3n} {vdd} {first_fast + 771*period_fast + 15.5*period_fast/16 + 3.1n} 0)
 Rtrig trig_src trig 1k
 
 * range 1 first, then range 0 at the clock switch

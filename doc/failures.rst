@@ -147,3 +147,28 @@ LVS refused the wire-load capacitors
 ------------------------------------
 The estimated wire loads of tac_core (Cw1 to Cw3) are ideal elements, which LVS refuses. They were
 removed once the core was drawn, because its extraction now gives the real wiring capacitance.
+
+Window boundary moved once the bench had the real load
+------------------------------------------------------
+The window bench loaded chg with 20 fF and placed the decision boundary 17 ps after the clock edge.
+In the channel chg drives the core's two steering drivers and 12 fF of wiring, so chg came about
+50 ps earlier against the replica path, and a trigger 50 ps after an edge charged to the next edge
+but one and read 121 LSB low at tt. The window bench now loads chg with the core and the channel's
+wire loads, which put the boundary at 77 ps. The replica flip-flop's load was cut from 20 to 11 fF,
+which puts the boundary 7 to 17 ps after the edge at the three corners.
+
+First layout slowed the steering edges
+--------------------------------------
+In the first drawn core gcap and grep each carried about 30 fF of wiring and chg about 25 fF.
+The steering drivers pull up through deliberately weak 0.42/0.5 PMOS, so on that layout the
+capacitor started charging about a nanosecond late at tt. The core bench read 1.26 LSB of INL at tt
+and 3.75 LSB at ss_cold there, with the circuits as they were before the repairs, so the slow edges
+and the droop of the old steering pair add up in those figures. The drivers now sit next to the
+pair, mirror-symmetric, with gcap and grep under 3 fF each.
+
+Shorter conv slots lost a conversion
+------------------------------------
+Cutting each conv slot by ten cycles (to 128 t/T + 35) kept every code on the landed schematic at tt
+and ss_cold, but on the extracted core one mismatch sample at tt converted about 16 counts longer,
+its valid came only four cycles before the next trigger, and the control had not re-armed, so that
+trigger was ignored. The slots are back at 128 t/T + 45 cycles.

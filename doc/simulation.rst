@@ -76,11 +76,6 @@ Changes
    * - The fast clock starts two of its periods before the clock switch
      - conv
      - the clock at the pin is unchanged, edge for edge
-   * - Slots of 128 t/T + 35 cycles in place of 128 t/T + 45, and the run ends 167 cycles after the
-       last trigger of each range in place of 177
-     - conv
-     - valid still comes at least 17 cycles before the next trigger at tt and ss_cold, and the
-       control re-arms six cycles after valid
 
 A larger step cap (2 ns in conv) gave 16% fewer points but no shorter run, so conv keeps 1 ns.
 
@@ -102,7 +97,7 @@ and ss_cold, from the same decks. "Before" is the landed setting, "after" is the
    * - Corner
      - Before
      - xtrtol 7 and reltol 1e-3
-     - All changes
+     - also the fast clock start and the shorter slots
    * - tt
      - 194 155 115 75, 190 150 110 70
      - equal
@@ -128,13 +123,19 @@ and ss_cold, from the same decks. "Before" is the landed setting, "after" is the
      - 0.11 LSB
      - 0.35 LSB
 
+Slots ten cycles shorter in conv (128 t/T + 35 cycles) kept every code at tt and ss_cold on the
+landed circuit, but on the extracted core one mismatch sample left only four cycles from valid to
+the next trigger, the trigger came before the control had re-armed, and a conversion was lost. The
+slots stay at 128 t/T + 45 cycles.
+
 The tac bench at tt gave code 134 and 0.2264 mW with every combination of the two tolerances, and
 settle and discard at tt gave the same codes and counts before and after (130, 130 and 130).
 
 Result
 ------
 
-With every change, the conv run at tt took 242 s of CPU for 77,828 accepted and 1,803 rejected
-points (3.1 Newton iterations a point), against 923 s for 238,288 and 38,466 with the landed
-settings: 3.8 times faster. Range 1 now takes 50 points a period, of which 43% sit at the 1 ns
+With the new tolerances, the fast clock start and the shorter slots, the conv run at tt took 242 s
+of CPU for 77,828 accepted and 1,803 rejected points (3.1 Newton iterations a point), against 923 s
+for 238,288 and 38,466 with the landed settings: 3.8 times faster. The slots that stay add about 5%
+to that. Range 1 now takes 50 points a period, of which 43% sit at the 1 ns
 step cap, and range 0 takes 31. The tac run takes 27 s against 72 s.
