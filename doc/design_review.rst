@@ -169,14 +169,18 @@ one corner at a time. Findings 1 to 3 are faults of the core and were repaired b
      - The cascodes sit on the unit drains with their drains on dout, narrow, with a minimum
        steering pair, so only dout swings and it carries the same capacitance in both ranges.
      - rampstart_growth row (rampstart bench, the growth of the loss with the held level, range 0
-       less range 1, within 0.1%); the losses at two levels in each range are printed.
+       less range 1, within 0.1%); the losses at two levels in each range are printed. The row is
+       met on the schematic and missed on the extracted core, where it stands in signoff/pending.
+       The charge taken at the ramp start comes back as the parked nodes discharge into the
+       capacitor over the ramp, so the slope ratio on the extracted core stays within 0.8% of 4.
    * - 4
      - stab held the capacitor at 0.45 and 1.05 V at every corner, below the replica and below the
        ss_cold ramp top.
      - serious as practice
      - stab holds the capacitor at the corner's replica and at the replica plus 800 fC over the
        capacitance it measures, in both ranges.
-     - stability row.
+     - stability row. The planted fault that leaves out the loop's compensation is not caught by
+       it, because the loop keeps over 60 deg without it on the extracted core (signoff/pending).
    * - 5
      - steer's step figure looked only within 3 ns of each edge and missed a droop late in the
        charge.

@@ -139,3 +139,7 @@ of CPU for 77,828 accepted and 1,803 rejected points (3.1 Newton iterations a po
 for 238,288 and 38,466 with the landed settings: 3.8 times faster. The slots that stay add about 5%
 to that. Range 1 now takes 50 points a period, of which 43% sit at the 1 ns
 step cap, and range 0 takes 31. The tac run takes 27 s against 72 s.
+
+In the clean-clone run of `.ci/run` on commit 339d8be, with the drawn core and the new benches,
+the simulation runs added up to 238 core-minutes (155 of them conv) and CI took 32.6 minutes of
+wall time on 8 cores. The README breaks that down by bench.

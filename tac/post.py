@@ -287,13 +287,8 @@ def post_window(folder, log):
 
 def post_steer(folder, log):
     vdd = supply()
-    parameters = read_parameters(folder / "steer.par")
-    try:
-        calibration_current = parameters["calibration_current"]
-        calibration_start = parameters["calibration_start"]
-        calibration_stop = parameters["calibration_stop"]
-    except KeyError as missing:
-        raise MeasurementError(f"steer.par has no {missing}") from None
+    calibration_current, calibration_start, calibration_stop = read_parameters(
+        folder / "steer.par", "calibration_current", "calibration_start", "calibration_stop")
     log("reading steer_calibration.dat")
     calibration = read_wrdata(folder / "steer_calibration.dat", ["cap"])
     scale = slopes.ChargeScale(calibration["time"], calibration["cap"], calibration_current,
@@ -351,7 +346,7 @@ def post_steer(folder, log):
     ]
 
 
-def read_parameters(path):
+def read_parameters(path, *names):
     if not path.is_file():
         raise MeasurementError(f"{path.name} is missing")
     values = {}
@@ -366,17 +361,17 @@ def read_parameters(path):
             values[name.strip()] = float(text)
         except ValueError:
             raise MeasurementError(f"{path.name} line {number} is not 'name = number': {line!r}") from None
-    return values
+    if not names:
+        return values
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise MeasurementError(f"{path.name} has no {', '.join(missing)}")
+    return tuple(values[name] for name in names)
 
 
 def post_noise(folder, log):
-    parameters = read_parameters(folder / "noise.par")
-    try:
-        charge_current = parameters["charge_current"]
-        discharge_current = parameters["discharge_current"]
-        capacitance = parameters["capacitance"]
-    except KeyError as missing:
-        raise MeasurementError(f"noise.par has no {missing}") from None
+    charge_current, discharge_current, capacitance = read_parameters(
+        folder / "noise.par", "charge_current", "discharge_current", "capacitance")
     if min(charge_current, discharge_current, capacitance) <= 0:
         raise MeasurementError("currents and capacitance must be positive")
     temperature = celsius() + 273.15

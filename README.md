@@ -44,44 +44,72 @@ clock edges less a pedestal of 64, so intervals from T to 2T land near codes 64 
 
 ## Results
 
-The table is the specification table of `signoff run signoff/tac.toml` in the clean-clone CI run
-of commit 723e089 (2026-12-20, about 40 minutes on 8 cores). Every figure comes from the schematic, with junction areas and
-estimated wire loads, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low MIM) and ff_hot
-(1.98 V, 70 C, high MIM), and with 10 fixed-seed mismatch samples at tt. Rows that are not measured
-belong to parts not built yet and stand in signoff/pending. The run ended SIGNOFF OPEN: nothing is
-signed off until the layout, the model, the control's flow and the planted faults exist.
+The tables are the specification tables of `signoff run` in the clean-clone run of `.ci/run` on
+commit 339d8be (2026-12-20, exit 0, SIGNOFF OPEN for signoff/tac.toml and SIGNOFF PASS for
+signoff/tac_core.toml). Every row of the channel runs on the extracted netlist of tac_core
+(capacitance only), with tac_bias, tac_comp, tac_window and the control's buffers from their
+schematics, which carry junction areas and estimated wire loads. In that run signoff's status text
+reads "met on the schematic" for these rows although the core is extracted, and its notes list
+tac_bias, tac_comp, tac_window and the kit buffers as simulated from SPICE netlists. Here signoff's
+Where column is named Corner, and the Where column says which netlist of the core the row ran on.
+The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, 0 C, low MIM) and ff_hot (1.98 V, 70 C, high MIM), and the mismatch row has 10
+fixed-seed samples at tt. Rows that are not measured belong to parts not built yet, and every row
+that fails stands in signoff/pending.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Code error of one range-0 conversion at 1.5 clock periods, typical | at least -16, at most 16 | 7 | LSB | tt | 7 | 7 | met on the schematic |
-| Code error of one range-0 conversion at 1.5 clock periods | at least -40, at most 40 | 10 | LSB | ff_hot | 7 | 10 | met on the schematic |
-| Analog channel power, range 0, 1.8 V, 27 C | at most 0.6 | 0.22644 | mW | tt | 0.22644 | 0.22644 | met on the schematic |
-| INL, range 0, end-of-charge voltage, gain and offset fitted, no trim | at most 2 | 0.46043 | LSB | ss_cold | 0.11447 | 0.46043 | met on the schematic |
-| INL, range 0, end-of-charge voltage (stretch) | at most 0.5 | 0.46043 | LSB | ss_cold | 0.11447 | 0.46043 | met on the schematic (stretch) |
-| Smallest code step between the four full conversions, both ranges | at least 1 | 38 | LSB | ss_cold | 38 | 40 | met on the schematic |
-| Code slope ratio, range 0 over range 1, no trim | at least 3.88, at most 4.12 | 3.9695 |  | ss_cold | 3.9695 | 4.0198 | met on the schematic |
-| Code slope ratio, range 0 over range 1, fixed-seed mismatch | at least 3.88, at most 4.12 | 3.9312 |  | tt sample 3 | 3.9312 | 4.0432 | met on the schematic |
-| Full-scale conversion time, range 0 | at most 2 | 1.6999 | us | ff_hot | 1.6687 | 1.6999 | met on the schematic |
-| Full-scale conversion time, range 1 | at most 7.5 | 6.6243 | us | ff_hot | 6.5494 | 6.6243 | met on the schematic |
-| Input-referred timing noise, range 0, estimate from .noise | at most 15 | 8.542 | ps | tt | 8.542 | 8.542 | met on the schematic |
-| Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp | at least 45 | 90.839 | deg | ss_cold | 90.839 | 92.295 | met on the schematic |
-| Supply ramp to charge current within 1% of final | at most 2 | 1.6763 | us | tt | 1.6551 | 1.6763 | met on the schematic |
-| Model against transistors, four full conversions in each range | at most 1 |  | LSB |  |  |  | not measured |
-| DNL on the model (stretch) | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |
-| Self-checking control bench around the model | at most 0 |  |  |  |  |  | not measured |
-| Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |
-| First range-0 code after a change from range 1, against a settled code at the same interval | at least -1, at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| Valid pulses from a trigger in the first cycle after arming | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Stops raised by the trigger in the arming cycle, so the discard case really ran | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
+| Row | Limit | Worst | Unit | Corner | Least | Greatest | Status | Where |
+|---|---|---|---|---|---|---|---|---|
+| Code error of one range-0 conversion at 1.5 clock periods, typical | at least -16, at most 16 | 13 | LSB | tt | 13 | 13 | met | extracted core |
+| Code error of one range-0 conversion at 1.5 clock periods | at least -40, at most 40 | 14 | LSB | ss_cold | 13 | 14 | met | extracted core |
+| Analog channel power, range 0, 1.8 V, 27 C | at most 0.6 | 0.23068 | mW | tt | 0.23068 | 0.23068 | met | extracted core |
+| INL, range 0, end-of-charge voltage, gain and offset fitted, no trim | at most 2 | 0.10047 | LSB | ss_cold | 0.02507 | 0.10047 | met | extracted core |
+| INL, range 0, end-of-charge voltage (stretch) | at most 0.5 | 0.10047 | LSB | ss_cold | 0.02507 | 0.10047 | met (stretch) | extracted core |
+| Smallest code step between the four full conversions, both ranges | at least 1 | 40 | LSB | tt | 40 | 41 | met | extracted core |
+| Code slope ratio, range 0 over range 1, no trim | at least 3.88, at most 4.12 | 4.0194 |  | ss_cold | 3.9904 | 4.0194 | met | extracted core |
+| Code slope ratio, range 0 over range 1, fixed-seed mismatch | at least 3.88, at most 4.12 | 3.9039 |  | tt sample 7 | 3.9039 | 4.0612 | met | extracted core |
+| Full-scale conversion time, range 0 | at most 2 | 1.7554 | us | ff_hot | 1.7469 | 1.7554 | met | extracted core |
+| Full-scale conversion time, range 1 | at most 7.5 | 6.9055 | us | ff_hot | 6.8347 | 6.9055 | met | extracted core |
+| Input-referred timing noise, range 0, estimate from .noise | at most 15 | 8.7093 | ps | tt | 8.7093 | 8.7093 | met | extracted core |
+| Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp | at least 45 | 90.31 | deg | ss_cold | 90.31 | 96.001 | met | extracted core |
+| Supply ramp to charge current within 1% of final | at most 2 | 1.7307 | us | ss_cold | 1.6783 | 1.7307 | met | extracted core |
+| Model against transistors, four full conversions in each range | at most 1 |  | LSB |  |  |  | not measured |  |
+| DNL on the model (stretch) | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |  |
+| Self-checking control bench around the model | at most 0 |  |  |  |  |  | not measured |  |
+| Unknown outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |  |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |  |
+| First range-0 code after a change from range 1, against a settled code at the same interval | at least -1, at most 1 | 1 | LSB | tt | 0 | 1 | met | extracted core |
+| Valid pulses from a trigger in the first cycle after arming | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core |
+| Stops raised by the trigger in the arming cycle, so the discard case really ran | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core |
+| Window decision boundary after the clock edge | at least -100, at most 100 | 17.199 | ps | ff_hot | -3.2754 | 17.199 | met | extracted core |
+| Valid pulses from a conversion aborted by rst_n in the ramp | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core |
+| Capacitor against the replica before the next charge, after a reset in the ramp | at most 0.98 | 0.0001018 | mV | ss_cold | 3.7753e-05 | 0.0001018 | met | extracted core |
+| Code error of the conversion after a reset in the ramp | at least -40, at most 40 | 14 | LSB | ss_cold | 13 | 14 | met | extracted core |
+| Charge current at the corner's ramp top against the start of the measured half | at least -0.5, at most 0.5 | 0.30661 | % | ss_cold | 0.016268 | 0.30661 | met | extracted core |
+| Charge current at the ramp top against the start of the measured half, slow at 70 C | at least -0.5, at most 0.5 | 0.32492 | % | ss_cold temp=70 | 0.32492 | 0.32492 | met | extracted core |
+| Discharge current of range 0 over range 1, against 4, over the real ramp | at least -0.2, at most 0.2 | -0.0095355 | % | ff_hot | -0.0095355 | -0.00056835 | met | extracted core |
+| Discharge current change over the range-0 ramp | at least -0.3, at most 0.3 | 0.11471 | % | ff_hot | 0.038638 | 0.11471 | met | extracted core |
+| Discharge current change over the range-1 ramp | at least -0.3, at most 0.3 | 0.053224 | % | ff_hot | 0.02823 | 0.053224 | met | extracted core |
+| Growth of the ramp-start loss with the held level, range 0 less range 1 | at least -0.1, at most 0.1 | -0.15925 | % | ss_cold | -0.15925 | -0.10923 | missed | extracted core |
+
+The drawn core alone (signoff/tac_core.toml) has zero DRC errors in the kit's KLayout deck and in
+Magic's full rules, matches its schematic in LVS, and catches its planted layout fault:
+
+| Row | Limit | Worst | Unit | Corner | Least | Greatest | Status | Where |
+|---|---|---|---|---|---|---|---|---|
+| INL of the end-of-charge voltage, range 0, drawn core alone, gain and offset fitted, no trim | at most 2 | 0.035057 | LSB | ss_cold | 0.0018479 | 0.035057 | met | extracted core |
 
 Power is taken from the whole vdd current, kit cells and output buffers included, from the trigger
-to valid. Noise is an estimate from .noise (8.5 ps: 5.4 ps from the charge source over 12.5 ns, 2.0 ps
-from the discharge source over the ramp, 6.1 ps from the comparator, 1.3 ps of reset kT/C, with flicker
-integrated down to 0.61 MHz, the inverse of the time from the reset opening to the end of a
-full-scale ramp; noise bench of the same run).
+to valid. Noise is an estimate from .noise (8.7 ps: 5.3 ps from the charge source over 12.5 ns, 2.1 ps
+from the discharge source over the ramp, 6.4 ps from the comparator with the replica on its reference
+input, 1.3 ps of reset kT/C, with flicker integrated down to 0.59 MHz, the inverse of the time from
+the reset opening to the end of a full-scale ramp; noise bench of the same run).
+
+Two items of the run fail and stand in signoff/pending. The growth of the ramp-start loss with the
+held level (rampstart_growth) is met on the schematic and missed on the extracted core, where the
+losses are about three times larger. The planted fault that leaves out the regulation loop's
+compensation is not caught, because the loop keeps 60 to 66 degrees of phase margin without it.
 
 ## Using it
 
@@ -225,13 +253,37 @@ ends. The steering pair and its drivers are drawn mirror-symmetric, and the four
 2x2 array with the top plate on cap. Every device array and row has its own guard ring, and every
 port is labelled on metal in the top cell.
 
-LAYOUT_FIGURES
+The core measures 106.1 by 115.0 um (12,194 um2, signoff's tac_core.area_um2) and its extraction
+carries 805 fF of wiring capacitance (tac_core.wiring_fF), most of it on vss and vdd. The capacitor
+node carries 98 fF besides its 1.62 pF of MIM, and the steering gates gcap and grep about 3 fF each
+(extraction of the CI run below).
 
 ![tac_core layout](doc/plots/tac_core_layout.png)
 
 ## Simulation time
 
-SIMULATION_TIME
+The clean-clone run of `.ci/run` on commit 339d8be took 32.6 minutes on 8 cores (exit 0), of which
+`signoff run signoff/tac.toml` took about 30 and pytest with the co-simulation build 1. During that
+run, probe simulations of another task shared the machine on up to two cores. The simulation runs
+add up to 238 core-minutes, summed from each run folder's deck to its last file:
+
+| Bench | Runs | Core-minutes |
+|---|---|---|
+| conv | 13 | 155 |
+| window | 3 | 17 |
+| inl | 3 | 15 |
+| settle | 3 | 14 |
+| discard | 3 | 11 |
+| abort | 3 | 8 |
+| core | 3 | 5 |
+| rampstart | 3 | 5 |
+| tac | 3 | 4 |
+| steer, startup, idis, stab, noise | 17 | 5 |
+
+That is within the 240 core-minutes aimed at, and the wall time is 2.6 minutes over the 30 aimed at.
+With eight runs sharing the machine, a conv run took about 12 minutes of wall time, against 4
+minutes alone. The profile, the settings that cut the landed cost by about four times, and their
+accuracy are in doc/simulation.rst.
 
 ## Documents
 
