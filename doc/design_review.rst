@@ -169,10 +169,9 @@ one corner at a time. Findings 1 to 3 are faults of the core and were repaired b
      - The cascodes sit on the unit drains with their drains on dout, narrow, with a minimum
        steering pair, so only dout swings and it carries the same capacitance in both ranges.
      - rampstart_growth row (rampstart bench, the growth of the loss with the held level, range 0
-       less range 1, within 0.1%); the losses at two levels in each range are printed. The row is
-       met on the schematic and missed on the extracted core, where it stands in signoff/pending.
-       The charge taken at the ramp start comes back as the parked nodes discharge into the
-       capacitor over the ramp, so the slope ratio on the extracted core stays within 0.8% of 4.
+       less range 1, within 0.1%); the losses at two levels in each range are printed. The charge
+       taken at the ramp start comes back as the parked nodes discharge into the capacitor over
+       the ramp, so the trip time is set by the discharge current alone.
    * - 4
      - stab held the capacitor at 0.45 and 1.05 V at every corner, below the replica and below the
        ss_cold ramp top.
@@ -224,3 +223,12 @@ Found while drawing the core
      - The window bench loads chg with the core and the channel's wire loads, and the replica's
        load in tac_window was cut to match the real load of chg.
      - window_boundary row.
+   * - 2
+     - On the first extraction of the repaired core the ramp-start loss grew with the held level
+       0.11 to 0.16% faster in range 1 than in range 0. dout coupled 1.5 fF into the unit drains
+       m2 to m4, whose charge is lost to vdd in range 1, and dis_b carried 41 fF of wiring, so both
+       steering switches were on for 0.2 ns and the capacitor discharged into the replica.
+     - serious
+     - dout is joined by a short track inside the discharge row's ring, the cascode order keeps m2
+       off the dout track, and dis_b is routed next to its inverter (13 fF).
+     - rampstart_growth row.

@@ -172,3 +172,15 @@ Cutting each conv slot by ten cycles (to 128 t/T + 35) kept every code on the la
 and ss_cold, but on the extracted core one mismatch sample at tt converted about 16 counts longer,
 its valid came only four cycles before the next trigger, and the control had not re-armed, so that
 trigger was ignored. The slots are back at 128 t/T + 45 cycles.
+
+Ramp-start loss grew faster in range 1 on the extracted core
+-------------------------------------------------------------
+The first extraction of the repaired core missed the rampstart_growth row by up to 0.16% (ss_cold),
+with losses about three times the schematic's. The dout straps ran 1 um from the unit-drain straps of
+the neighbouring cascodes and coupled 1.5 fF into m2 to m4. When dout stepped up at the ramp start,
+that charge came back through the cascodes in range 0 but went to vdd through the dump cascodes in
+range 1. dis_b had its riser at the far side of the core and 41 fF of wiring, so it fell 0.2 ns after
+dis, both steering switches conducted, and the capacitor discharged into the replica by an amount
+that depends on the range through the replica level. dout is now joined inside the row's ring
+(2.7 fF), the cascodes are ordered so that m2 does not cross dout, and dis_b is routed beside its
+inverter (13 fF). The row is met at every corner, with ss_cold closest at -0.092%.

@@ -493,8 +493,8 @@ IDIS_ROW = [
     ("X4.XMG2", "n", 0.42, 1, 1, "gk vss", "rng"),
     ("X4.XMI1", "n", 0.5, 0.15, 1, "rng_b vss", "rng"),
     ("X4.XMI3", "n", 0.5, 0.15, 1, "dis_b vss", "dis"),
-    ("X4.XMK1", "n", 1, 2, 1, "m1 dout", "vcasn"),
     ("X4.XMK2", "n", 1, 2, 1, "m2 dout", "gk"),
+    ("X4.XMK1", "n", 1, 2, 1, "dout m1", "vcasn"),
     ("X4.XMK3", "n", 1, 2, 1, "m3 dout", "gk"),
     ("X4.XMK4", "n", 1, 2, 1, "m4 dout", "gk"),
     ("X4.XMSC", "n", 0.42, 0.15, 1, "cap dout", "dis"),
@@ -503,11 +503,11 @@ IDIS_ROW = [
 ]
 
 # Tracks of each channel, nearest the row first
-PMOS_SD = "src cap rep vdd x u1 u2 u3 u4 nb tail da vgc_amp rng_b dis_b"
+PMOS_SD = "dis_b src cap rep vdd x u1 u2 u3 u4 nb tail da vgc_amp rng_b"
 PMOS_GATE = "rng vgc vss pbias rs xs dis"
 NMOS_SD = "rep cap vss vdd u2 u3 u4 xs rs nb da vgc_amp"
 NMOS_GATE = "rep rng x vxref nb da rstcap"
-IDIS_SD = "dout cap rep vss vdd m1 m2 m3 m4 j2 j3 j4 gk vcasn rng_b dis_b vgc_amp"
+IDIS_SD = "dis_b cap rep vss vdd m1 m2 m3 m4 j2 j3 j4 gk vcasn rng_b vgc_amp"
 IDIS_GATE = "vcasn gk rng rng_b dis dis_b vdd"
 
 # Nets that leave their channel, one met3 riser each, right to left; cap and rep drop from the pair
@@ -556,12 +556,21 @@ def device_row(cv, wiring, name, entries, sd_tracks, gate_tracks, x, y, kind, re
     wiring.channel(name + "_ring", {supply: centre(sides["w"])[1]})
     wiring.reach(name + "_ring", supply, centre(sides["w"])[0])
 
+    # Join dout on met2 right at the top of its strips, inside the ring. The capacitor charges dout at
+    # every ramp start, and straps up to the channel coupled it to m2 to m4, which range 1 dumps to
+    # vdd. The cascode order leaves only the m3 and m4 straps crossing this track.
+    tops = [strip[3] for device in devices.values() for net, strip in zip(device.nets, device.sd) if net == "dout"]
+    if tops:
+        wiring.channel(name + "_dout", {"dout": max(tops)})
+
     # route sources and drains up, gates down
     first = outer[3] + 500
     wiring.channel(name + "_sd", {net: first + i * TRACK_PITCH for i, net in enumerate(sd_nets)})
     for device in devices.values():
         for net, strip in zip(device.nets, device.sd):
-            if net not in LOCAL:
+            if net == "dout":
+                wiring.up(name + "_dout", net, strip)
+            elif net not in LOCAL:
                 wiring.up(name + "_sd", net, strip)
         if device.gate not in LOCAL:
             px, py = centre(device.gates[0])
@@ -655,6 +664,11 @@ def build(cv):
     for net, instance in (("cap", "X2.XMSC"), ("rep", "X2.XMSR")):
         extent = pmos[instance].extent
         wiring.drop(net, snap((extent[0] + extent[2]) // 2))
+
+    # Drop dis_b between the halves of its inverter, on the first track of both channels. Tracks out
+    # to the far risers slowed its fall enough that both steering switches conducted at the ramp
+    # start and shorted cap to rep.
+    wiring.drop("dis_b", snap((idis["X4.XMI3"].extent[2] + pmos["X4.XMI4"].extent[0]) // 2))
 
     # take the top plate up to the cap riser on met4
     cap_x = wiring.riser_x["cap"]

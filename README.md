@@ -106,10 +106,9 @@ from the discharge source over the ramp, 6.4 ps from the comparator with the rep
 input, 1.3 ps of reset kT/C, with flicker integrated down to 0.59 MHz, the inverse of the time from
 the reset opening to the end of a full-scale ramp; noise bench of the same run).
 
-Two items of the run fail and stand in signoff/pending. The growth of the ramp-start loss with the
-held level (rampstart_growth) is met on the schematic and missed on the extracted core, where the
-losses are about three times larger. The planted fault that leaves out the regulation loop's
-compensation is not caught, because the loop keeps 60 to 66 degrees of phase margin without it.
+One item of the run fails and stands in signoff/pending: the planted fault that leaves out the
+regulation loop's compensation is not caught, because the loop keeps 60 to 66 degrees of phase
+margin without it.
 
 ## Using it
 
