@@ -53,7 +53,9 @@ First review
      - serious
      - PMOS units of 140 um2 (50/2.8), NMOS units as two 2.4/13.5 devices in series (65 um2), each
        a separate instance.
-     - slope_ratio_mismatch over 10 fixed-seed samples.
+     - slope_ratio_mismatch over 10 fixed-seed samples. On the extracted core one sample reads 4.13,
+       and the discharge 4:1 ratio alone spreads 0.82% rms, about twice the budget, so the row
+       stands in signoff/pending.
    * - 6
      - The discharge stack ran out of headroom near the replica at ff_hot in range 1.
      - serious

@@ -184,3 +184,12 @@ dis, both steering switches conducted, and the capacitor discharged into the rep
 that depends on the range through the replica level. dout is now joined inside the row's ring
 (2.7 fF), the cascodes are ordered so that m2 does not cross dout, and dis_b is routed beside its
 inverter (13 fF). The row is met at every corner, with ss_cold closest at -0.092%.
+
+Slope ratio spread wider than budgeted
+--------------------------------------
+signoff draws mismatch for each device of the extracted core, so redrawing the layout renumbered the
+devices and drew new samples. The first drawn layout gave slope ratios of 3.90 to 4.06 over the ten
+samples and the second 3.93 to 4.13, one sample over the 4.12 limit. The discharge 4:1 ratio alone
+spreads 0.82% rms over ten samples at tt (idis bench), about twice the 0.43% that the matching
+budget gave each source, so the two-device NMOS stacks of 65 um2 match worse than planned. The row
+stands in signoff/pending until the discharge units grow.

@@ -45,7 +45,7 @@ clock edges less a pedestal of 64, so intervals from T to 2T land near codes 64 
 ## Results
 
 The tables are the specification tables of `signoff run` in the clean-clone run of `.ci/run` on
-commit 339d8be (2026-12-20, exit 0, SIGNOFF OPEN for signoff/tac.toml and SIGNOFF PASS for
+commit c73f550 (2026-12-20, exit 0, SIGNOFF OPEN for signoff/tac.toml and SIGNOFF PASS for
 signoff/tac_core.toml). Every row of the channel runs on the extracted netlist of tac_core
 (capacitance only), with tac_bias, tac_comp, tac_window and the control's buffers from their
 schematics, which carry junction areas and estimated wire loads. In that run signoff's status text
@@ -61,17 +61,17 @@ that fails stands in signoff/pending.
 |---|---|---|---|---|---|---|---|---|
 | Code error of one range-0 conversion at 1.5 clock periods, typical | at least -16, at most 16 | 13 | LSB | tt | 13 | 13 | met | extracted core |
 | Code error of one range-0 conversion at 1.5 clock periods | at least -40, at most 40 | 14 | LSB | ss_cold | 13 | 14 | met | extracted core |
-| Analog channel power, range 0, 1.8 V, 27 C | at most 0.6 | 0.23068 | mW | tt | 0.23068 | 0.23068 | met | extracted core |
-| INL, range 0, end-of-charge voltage, gain and offset fitted, no trim | at most 2 | 0.10047 | LSB | ss_cold | 0.02507 | 0.10047 | met | extracted core |
-| INL, range 0, end-of-charge voltage (stretch) | at most 0.5 | 0.10047 | LSB | ss_cold | 0.02507 | 0.10047 | met (stretch) | extracted core |
+| Analog channel power, range 0, 1.8 V, 27 C | at most 0.6 | 0.23057 | mW | tt | 0.23057 | 0.23057 | met | extracted core |
+| INL, range 0, end-of-charge voltage, gain and offset fitted, no trim | at most 2 | 0.10019 | LSB | ss_cold | 0.025274 | 0.10019 | met | extracted core |
+| INL, range 0, end-of-charge voltage (stretch) | at most 0.5 | 0.10019 | LSB | ss_cold | 0.025274 | 0.10019 | met (stretch) | extracted core |
 | Smallest code step between the four full conversions, both ranges | at least 1 | 40 | LSB | tt | 40 | 41 | met | extracted core |
-| Code slope ratio, range 0 over range 1, no trim | at least 3.88, at most 4.12 | 4.0194 |  | ss_cold | 3.9904 | 4.0194 | met | extracted core |
-| Code slope ratio, range 0 over range 1, fixed-seed mismatch | at least 3.88, at most 4.12 | 3.9039 |  | tt sample 7 | 3.9039 | 4.0612 | met | extracted core |
-| Full-scale conversion time, range 0 | at most 2 | 1.7554 | us | ff_hot | 1.7469 | 1.7554 | met | extracted core |
-| Full-scale conversion time, range 1 | at most 7.5 | 6.9055 | us | ff_hot | 6.8347 | 6.9055 | met | extracted core |
-| Input-referred timing noise, range 0, estimate from .noise | at most 15 | 8.7093 | ps | tt | 8.7093 | 8.7093 | met | extracted core |
-| Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp | at least 45 | 90.31 | deg | ss_cold | 90.31 | 96.001 | met | extracted core |
-| Supply ramp to charge current within 1% of final | at most 2 | 1.7307 | us | ss_cold | 1.6783 | 1.7307 | met | extracted core |
+| Code slope ratio, range 0 over range 1, no trim | at least 3.88, at most 4.12 | 3.9518 |  | tt | 3.9518 | 3.9904 | met | extracted core |
+| Code slope ratio, range 0 over range 1, fixed-seed mismatch | at least 3.88, at most 4.12 | 4.1297 |  | tt sample 1 | 3.9334 | 4.1297 | missed | extracted core |
+| Full-scale conversion time, range 0 | at most 2 | 1.7617 | us | ff_hot | 1.7485 | 1.7617 | met | extracted core |
+| Full-scale conversion time, range 1 | at most 7.5 | 6.9305 | us | ff_hot | 6.8529 | 6.9305 | met | extracted core |
+| Input-referred timing noise, range 0, estimate from .noise | at most 15 | 8.7086 | ps | tt | 8.7086 | 8.7086 | met | extracted core |
+| Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp | at least 45 | 90.304 | deg | ss_cold | 90.304 | 95.996 | met | extracted core |
+| Supply ramp to charge current within 1% of final | at most 2 | 1.7308 | us | ss_cold | 1.6783 | 1.7308 | met | extracted core |
 | Model against transistors, four full conversions in each range | at most 1 |  | LSB |  |  |  | not measured |  |
 | DNL on the model (stretch) | at most 0.3 |  | LSB |  |  |  | not measured (stretch) |  |
 | Self-checking control bench around the model | at most 0 |  |  |  |  |  | not measured |  |
@@ -79,26 +79,26 @@ that fails stands in signoff/pending.
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
 | Routing violations after detailed routing | at most 0 |  |  |  |  |  | not measured |  |
-| First range-0 code after a change from range 1, against a settled code at the same interval | at least -1, at most 1 | 1 | LSB | tt | 0 | 1 | met | extracted core |
+| First range-0 code after a change from range 1, against a settled code at the same interval | at least -1, at most 1 | 0 | LSB | tt | 0 | 0 | met | extracted core |
 | Valid pulses from a trigger in the first cycle after arming | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core |
 | Stops raised by the trigger in the arming cycle, so the discard case really ran | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core |
 | Window decision boundary after the clock edge | at least -100, at most 100 | 17.199 | ps | ff_hot | -3.2754 | 17.199 | met | extracted core |
 | Valid pulses from a conversion aborted by rst_n in the ramp | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core |
-| Capacitor against the replica before the next charge, after a reset in the ramp | at most 0.98 | 0.0001018 | mV | ss_cold | 3.7753e-05 | 0.0001018 | met | extracted core |
+| Capacitor against the replica before the next charge, after a reset in the ramp | at most 0.98 | 1.1216e-05 | mV | ss_cold | 1.9086e-06 | 1.1216e-05 | met | extracted core |
 | Code error of the conversion after a reset in the ramp | at least -40, at most 40 | 14 | LSB | ss_cold | 13 | 14 | met | extracted core |
-| Charge current at the corner's ramp top against the start of the measured half | at least -0.5, at most 0.5 | 0.30661 | % | ss_cold | 0.016268 | 0.30661 | met | extracted core |
-| Charge current at the ramp top against the start of the measured half, slow at 70 C | at least -0.5, at most 0.5 | 0.32492 | % | ss_cold temp=70 | 0.32492 | 0.32492 | met | extracted core |
-| Discharge current of range 0 over range 1, against 4, over the real ramp | at least -0.2, at most 0.2 | -0.0095355 | % | ff_hot | -0.0095355 | -0.00056835 | met | extracted core |
-| Discharge current change over the range-0 ramp | at least -0.3, at most 0.3 | 0.11471 | % | ff_hot | 0.038638 | 0.11471 | met | extracted core |
-| Discharge current change over the range-1 ramp | at least -0.3, at most 0.3 | 0.053224 | % | ff_hot | 0.02823 | 0.053224 | met | extracted core |
-| Growth of the ramp-start loss with the held level, range 0 less range 1 | at least -0.1, at most 0.1 | -0.15925 | % | ss_cold | -0.15925 | -0.10923 | missed | extracted core |
+| Charge current at the corner's ramp top against the start of the measured half | at least -0.5, at most 0.5 | 0.31006 | % | ss_cold | 0.019548 | 0.31006 | met | extracted core |
+| Charge current at the ramp top against the start of the measured half, slow at 70 C | at least -0.5, at most 0.5 | 0.32937 | % | ss_cold temp=70 | 0.32937 | 0.32937 | met | extracted core |
+| Discharge current of range 0 over range 1, against 4, over the real ramp | at least -0.2, at most 0.2 | -0.010564 | % | ff_hot | -0.010564 | -0.0010306 | met | extracted core |
+| Discharge current change over the range-0 ramp | at least -0.3, at most 0.3 | 0.08966 | % | ff_hot | 0.037666 | 0.08966 | met | extracted core |
+| Discharge current change over the range-1 ramp | at least -0.3, at most 0.3 | 0.053779 | % | ff_hot | 0.028318 | 0.053779 | met | extracted core |
+| Growth of the ramp-start loss with the held level, range 0 less range 1 | at least -0.1, at most 0.1 | -0.092369 | % | ss_cold | -0.092369 | 0.0060207 | met | extracted core |
 
 The drawn core alone (signoff/tac_core.toml) has zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, matches its schematic in LVS, and catches its planted layout fault:
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Status | Where |
 |---|---|---|---|---|---|---|---|---|
-| INL of the end-of-charge voltage, range 0, drawn core alone, gain and offset fitted, no trim | at most 2 | 0.035057 | LSB | ss_cold | 0.0018479 | 0.035057 | met | extracted core |
+| INL of the end-of-charge voltage, range 0, drawn core alone, gain and offset fitted, no trim | at most 2 | 0.03508 | LSB | ss_cold | 0.0019083 | 0.03508 | met | extracted core |
 
 Power is taken from the whole vdd current, kit cells and output buffers included, from the trigger
 to valid. Noise is an estimate from .noise (8.7 ps: 5.3 ps from the charge source over 12.5 ns, 2.1 ps
@@ -106,9 +106,10 @@ from the discharge source over the ramp, 6.4 ps from the comparator with the rep
 input, 1.3 ps of reset kT/C, with flicker integrated down to 0.59 MHz, the inverse of the time from
 the reset opening to the end of a full-scale ramp; noise bench of the same run).
 
-One item of the run fails and stands in signoff/pending: the planted fault that leaves out the
-regulation loop's compensation is not caught, because the loop keeps 60 to 66 degrees of phase
-margin without it.
+Two items of the run fail and stand in signoff/pending. One mismatch sample of the slope ratio reads
+4.1297 against 4.12 on the extracted core: the discharge 4:1 ratio alone spreads 0.82% rms over ten
+samples, about twice the matching budget. The planted fault that leaves out the regulation loop's
+compensation is not caught, because the loop keeps 60 to 66 degrees of phase margin without it.
 
 ## Using it
 
@@ -252,37 +253,38 @@ ends. The steering pair and its drivers are drawn mirror-symmetric, and the four
 2x2 array with the top plate on cap. Every device array and row has its own guard ring, and every
 port is labelled on metal in the top cell.
 
-The core measures 106.1 by 115.0 um (12,194 um2, signoff's tac_core.area_um2) and its extraction
-carries 805 fF of wiring capacitance (tac_core.wiring_fF), most of it on vss and vdd. The capacitor
-node carries 98 fF besides its 1.62 pF of MIM, and the steering gates gcap and grep about 3 fF each
-(extraction of the CI run below).
+The core measures 106.1 by 114.5 um (12,141 um2, signoff's tac_core.area_um2) and its extraction
+carries 787 fF of wiring capacitance (tac_core.wiring_fF), most of it on vss and vdd. The capacitor
+node carries 97 fF besides its 1.62 pF of MIM, src 18 fF, and the steering gates gcap and grep
+3 fF each (extraction of the CI run above).
 
 ![tac_core layout](doc/plots/tac_core_layout.png)
 
 ## Simulation time
 
-The clean-clone run of `.ci/run` on commit 339d8be took 32.6 minutes on 8 cores (exit 0), of which
-`signoff run signoff/tac.toml` took about 30 and pytest with the co-simulation build 1. During that
-run, probe simulations of another task shared the machine on up to two cores. The simulation runs
-add up to 238 core-minutes, summed from each run folder's deck to its last file:
+The clean-clone run of `.ci/run` on commit c73f550 took 27.6 minutes on 8 cores (exit 0), of which
+`signoff run signoff/tac.toml` took 24.4, `signoff run signoff/tac_core.toml` about 2, and pytest
+with the co-simulation build 1. The simulation runs add up to 195 core-minutes, summed from each run
+folder's deck to its last file:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| conv | 13 | 155 |
-| window | 3 | 17 |
-| inl | 3 | 15 |
-| settle | 3 | 14 |
-| discard | 3 | 11 |
-| abort | 3 | 8 |
-| core | 3 | 5 |
+| conv | 13 | 125 |
+| window | 3 | 14 |
+| inl | 3 | 12 |
+| settle | 3 | 11 |
+| discard | 3 | 10 |
+| abort | 3 | 6 |
+| core | 3 | 6 |
 | rampstart | 3 | 5 |
-| tac | 3 | 4 |
-| steer, startup, idis, stab, noise | 17 | 5 |
+| tac | 3 | 3 |
+| steer, startup, idis, stab, noise | 17 | 4 |
 
-That is within the 240 core-minutes aimed at, and the wall time is 2.6 minutes over the 30 aimed at.
-With eight runs sharing the machine, a conv run took about 12 minutes of wall time, against 4
-minutes alone. The profile, the settings that cut the landed cost by about four times, and their
-accuracy are in doc/simulation.rst.
+That is within the 30 minutes and the 240 core-minutes aimed at. With eight runs sharing the
+machine, a conv run takes about 10 minutes of wall time, against 4 minutes alone, so on a host
+with fewer cores the run takes about 195 core-minutes divided by its cores, plus the longest conv
+run. The profile, the settings that cut the landed cost by about four times, and their accuracy are
+in doc/simulation.rst.
 
 ## Documents
 
