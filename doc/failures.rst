@@ -1,8 +1,10 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut of the channel, with its cause and the fix
-that is now in the design.
+Each entry is a failure met while building the channel and drawing its core, with its cause and
+the fix that is now in the design. Unless an entry names another run, its figures come from
+`signoff sim signoff/tac.toml BENCH --corner CORNER` runs of the bench and corner it names, on the
+circuit of the time.
 
 Discharge reference 65% high
 ----------------------------
@@ -190,6 +192,7 @@ Slope ratio spread wider than budgeted
 signoff draws mismatch for each device of the extracted core, so redrawing the layout renumbered the
 devices and drew new samples. The first drawn layout gave slope ratios of 3.90 to 4.06 over the ten
 samples and the second 3.93 to 4.13, one sample over the 4.12 limit. The discharge 4:1 ratio alone
-spreads 0.82% rms over ten samples at tt (idis bench), about twice the 0.43% that the matching
+spreads 0.82% rms over ten samples at tt (`signoff sim signoff/tac.toml idis --corner tt --samples
+10` on commit 7620b18), about twice the 0.43% that the matching
 budget gave each source, so the two-device NMOS stacks of 65 um2 match worse than planned. The row
 stands in signoff/pending until the discharge units grow.

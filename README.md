@@ -108,7 +108,8 @@ the reset opening to the end of a full-scale ramp; noise bench of the same run).
 
 Two items of the run fail and stand in signoff/pending. One mismatch sample of the slope ratio reads
 4.1297 against 4.12 on the extracted core: the discharge 4:1 ratio alone spreads 0.82% rms over ten
-samples, about twice the matching budget. The planted fault that leaves out the regulation loop's
+samples at tt, about twice the matching budget (idis bench with ten samples on commit 7620b18,
+doc/failures.rst). The planted fault that leaves out the regulation loop's
 compensation is not caught, because the loop keeps 60 to 66 degrees of phase margin without it.
 
 ## Using it
