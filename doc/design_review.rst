@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the channel was reviewed before any circuit existed, and again later by reading the
-plan against the specification. The table keeps each fault that was shown with a failing case, how
+plan against the specification. The landed first cut was reviewed a third time from its netlists
+and benches, and drawing the core turned up two more faults. Each table keeps each fault that was shown with a failing case, how
 severe it is, the fix now in the design, and the bench or test that covers it. A row that says
 "not yet" names the part that is still to be built, and the same part stands in signoff/pending.
 Under "Covered by" a row name means that the row judges the figure in every `signoff run`. A
