@@ -105,22 +105,21 @@ def mcon(cv, x, y):
     cv.box(MET1, x - 145, y - 145, x + 145, y + 145)
 
 
+def via_stack(cv, x, y, layers):
+    for spec, half in layers:
+        cv.box(spec, x - half, y - half, x + half, y + half)
+
+
 def via1(cv, x, y):
-    cv.box(VIA1, x - 75, y - 75, x + 75, y + 75)
-    cv.box(MET1, x - 160, y - 160, x + 160, y + 160)
-    cv.box(MET2, x - 160, y - 160, x + 160, y + 160)
+    via_stack(cv, x, y, ((VIA1, 75), (MET1, 160), (MET2, 160)))
 
 
 def via2(cv, x, y):
-    cv.box(VIA2, x - 100, y - 100, x + 100, y + 100)
-    cv.box(MET2, x - 185, y - 185, x + 185, y + 185)
-    cv.box(MET3, x - 250, y - 250, x + 250, y + 250)
+    via_stack(cv, x, y, ((VIA2, 100), (MET2, 185), (MET3, 250)))
 
 
 def via3(cv, x, y):
-    cv.box(VIA3, x - 100, y - 100, x + 100, y + 100)
-    cv.box(MET3, x - 250, y - 250, x + 250, y + 250)
-    cv.box(MET4, x - 250, y - 250, x + 250, y + 250)
+    via_stack(cv, x, y, ((VIA3, 100), (MET3, 250), (MET4, 250)))
 
 
 def wire(cv, spec, x1, y1, x2, y2, width):

@@ -116,6 +116,14 @@ def post_inl(folder, log):
     return figures
 
 
+def charge_pulse(name, time, chg, vdd):
+    rises = crossings(time, chg, vdd / 2, "rise")
+    falls = crossings(time, chg, vdd / 2, "fall")
+    if rises.size != 1 or falls.size != 1 or not falls[0] > rises[0]:
+        raise MeasurementError(f"{name}: chg must rise once and then fall once")
+    return float(rises[0]), float(falls[0])
+
+
 def post_core(folder, log):
     vdd = supply()
     lengths, helds = [], []
@@ -126,13 +134,9 @@ def post_core(folder, log):
         time = waves["time"]
 
         # Take the charge time from the steering drive itself
-        rises = crossings(time, waves["chg"], vdd / 2, "rise")
-        falls = crossings(time, waves["chg"], vdd / 2, "fall")
-        if rises.size != 1 or falls.size != 1 or falls[0] < rises[0]:
-            raise MeasurementError(f"{name}: chg must rise once and then fall once")
-        held = value_at(time, waves["cap"] - waves["rep"], falls[0] + HOLD_SAMPLE * RANGE0_PERIOD,
-                        "cap - rep")
-        lengths.append(falls[0] - rises[0])
+        rise, fall = charge_pulse(name, time, waves["chg"], vdd)
+        held = value_at(time, waves["cap"] - waves["rep"], fall + HOLD_SAMPLE * RANGE0_PERIOD, "cap - rep")
+        lengths.append(fall - rise)
         helds.append(held)
 
     # Fit gain and offset
@@ -300,14 +304,10 @@ def post_steer(folder, log):
         log(f"reading {name}")
         waves = read_wrdata(folder / name, ["chg", "cap", "rep"])
         time, cap = waves["time"], waves["cap"]
-        rises = crossings(time, waves["chg"], vdd / 2, "rise")
-        falls = crossings(time, waves["chg"], vdd / 2, "fall")
-        if rises.size != 1 or falls.size != 1 or not falls[0] > rises[0]:
-            raise MeasurementError(f"{name}: chg must rise once and then fall once")
-        runs[length] = (waves, rises[0], falls[0])
+        rise, fall = charge_pulse(name, time, waves["chg"], vdd)
+        runs[length] = (waves, rise, fall)
 
         # Take the charge that still reaches the capacitor after chg falls
-        fall = falls[0]
         crossing_charge[length] = scale.charge(value_at(time, cap, fall, "cap"),
                                                value_at(time, cap, fall + STEER_AFTER, "cap"))
         log(f"{length}: crossing charge {crossing_charge[length] * 1e15:.4f} fC")
