@@ -140,6 +140,6 @@ for 238,288 and 38,466 with the landed settings: 3.8 times faster. The slots tha
 to that. Range 1 now takes 50 points a period, of which 43% sit at the 1 ns
 step cap, and range 0 takes 31. The tac run takes 27 s against 72 s.
 
-In the clean-clone run of `.ci/run` on commit c73f550, with the drawn core and the new benches,
-the simulation runs added up to 195 core-minutes (125 of them conv) and CI took 27.6 minutes of
+In the clean-clone run of `.ci/run` on commit 89dc973, with the drawn core and the new benches,
+the simulation runs added up to 176 core-minutes (111 of them conv) and CI took 25.2 minutes of
 wall time on 8 cores. The README breaks that down by bench.

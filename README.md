@@ -45,7 +45,7 @@ clock edges less a pedestal of 64, so intervals from T to 2T land near codes 64 
 ## Results
 
 The tables are the specification tables of `signoff run` in the clean-clone run of `.ci/run` on
-commit c73f550 (2026-12-20, exit 0, SIGNOFF OPEN for signoff/tac.toml and SIGNOFF PASS for
+commit 89dc973 (2026-12-20, exit 0, SIGNOFF OPEN for signoff/tac.toml and SIGNOFF PASS for
 signoff/tac_core.toml). Every row of the channel runs on the extracted netlist of tac_core
 (capacitance only), with tac_bias, tac_comp, tac_window and the control's buffers from their
 schematics, which carry junction areas and estimated wire loads. In that run signoff's status text
@@ -263,27 +263,27 @@ node carries 97 fF besides its 1.62 pF of MIM, src 18 fF, and the steering gates
 
 ## Simulation time
 
-The clean-clone run of `.ci/run` on commit c73f550 took 27.6 minutes on 8 cores (exit 0), of which
-`signoff run signoff/tac.toml` took 24.4, `signoff run signoff/tac_core.toml` about 2, and pytest
-with the co-simulation build 1. The simulation runs add up to 195 core-minutes, summed from each run
+The clean-clone run of `.ci/run` on commit 89dc973 took 25.2 minutes on 8 cores (exit 0), of which
+`signoff run signoff/tac.toml` took 22, `signoff run signoff/tac_core.toml` about 2, and pytest
+with the co-simulation build 1. The simulation runs add up to 176 core-minutes, summed from each run
 folder's deck to its last file:
 
 | Bench | Runs | Core-minutes |
 |---|---|---|
-| conv | 13 | 125 |
-| window | 3 | 14 |
-| inl | 3 | 12 |
-| settle | 3 | 11 |
-| discard | 3 | 10 |
+| conv | 13 | 111 |
+| inl | 3 | 13 |
+| window | 3 | 12 |
+| settle | 3 | 10 |
+| discard | 3 | 7 |
 | abort | 3 | 6 |
 | core | 3 | 6 |
-| rampstart | 3 | 5 |
-| tac | 3 | 3 |
+| rampstart | 3 | 4 |
+| tac | 3 | 4 |
 | steer, startup, idis, stab, noise | 17 | 4 |
 
 That is within the 30 minutes and the 240 core-minutes aimed at. With eight runs sharing the
-machine, a conv run takes about 10 minutes of wall time, against 4 minutes alone, so on a host
-with fewer cores the run takes about 195 core-minutes divided by its cores, plus the longest conv
+machine, a conv run takes about 9 minutes of wall time, against 4 minutes alone, so on a host
+with fewer cores the run takes about 176 core-minutes divided by its cores, plus the longest conv
 run. The profile, the settings that cut the landed cost by about four times, and their accuracy are
 in doc/simulation.rst.
 
