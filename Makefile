@@ -15,7 +15,7 @@ temperature = $(if $(TEMP),--at temp=$(TEMP))
 
 include mk/cosim.mk
 
-.PHONY: all tac sweep check test signoff plots clean layout gds
+.PHONY: all tac sweep model flow check test signoff plots clean layout gds
 
 all: cosim
 
@@ -27,6 +27,15 @@ tac: cosim gds
 sweep: cosim gds
 	signoff sim signoff/tac.toml inl --corner $(corner_name) $(temperature) --at range_select=$(RANGE) --out build/signoff/make-inl
 	signoff sim signoff/tac.toml conv --corner $(corner_name) $(temperature) --out build/signoff/make-conv
+
+# the model against the transistors at one corner, codes side by side
+model: cosim gds
+	signoff sim signoff/tac.toml model --corner $(corner_name) $(temperature) --out build/signoff/make-model
+	$(PYTHON) -m tac.model --table build/signoff/make-model
+
+# place and route the control, then time it at the slow and fast corners
+flow:
+	flow/run.sh build/flow
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

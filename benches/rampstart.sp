@@ -48,19 +48,23 @@ Cw12 vcasn 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
+
+* time run past the dis edge, and the longest step
+let ramp_run = 300n
+let max_step = 20p
+
 foreach range 0 1
   foreach fill 0.25 1
     alterparam range_select = $range
     alterparam fill = $fill
     reset
 
-    * run to 300 ns past the dis edge
     let period = 6.25n
     if $range = 1
       let period = 25n
     end
-    let stop_time = 30n + $fill*2*period + 4*period + 300n
-    tran 20p $&stop_time
+    let stop_time = 30n + $fill*2*period + 4*period + ramp_run
+    tran 20p $&stop_time 0 $&max_step
 
     if $fill = 1
       set level = high

@@ -34,8 +34,12 @@ First review
      - The model has only the currents, the capacitance and the comparator delay, while the stop
        path and the switches add several LSB.
      - serious
-     - The model bench will add a charge-path and a ramp-path bench.
-     - not yet: the model is not built (model row pending).
+     - The model bench measures the charge path (window, steering pair, source and capacitor at
+       two intervals a range) for the chg width beyond the interval and the held pedestal, and the
+       ramp path for the delay from the dis edge to the ramp, the ramp-start loss at two levels and
+       the comparator's trip delay on each range's own slope.
+     - model row (model bench: four full conversions a range on transistors against the model,
+       every corner).
    * - 3
      - The reset switch had no control of its own, so the capacitor was left 4 to 70 mV off the
        replica after a reset during RAMP or at power-up.
@@ -205,6 +209,16 @@ one corner at a time. Findings 1 to 3 are faults of the core and were repaired b
      - moderate
      - The boundary is a row at every corner.
      - window_boundary row.
+   * - 9
+     - On a linear ramp through the replica at tt the comparator tripped 1.76 mV below the replica
+       on the range-0 slope and 0.36 mV above it on the range-1 slope, a systematic offset of the
+       second stage, so one trip delay for both ranges erred by 0.4 to 0.7 count.
+     - moderate
+     - The second-stage NMOS is 8/5 of the first-stage mirror at the same length, which centres the
+       static offset within 0.2 mV at the three corners. The trip then lags the crossing by about
+       12 ns on the range-0 slope and 18 to 20 ns on the range-1 slope, and the model takes the
+       delay of each range and corner from the comparator's ramp bench.
+     - model row (comp_ramp deck inside the model bench).
 
 Found while drawing the core
 ----------------------------

@@ -331,8 +331,11 @@ def drain_contact(wiring, array, unit):
 
 
 # discharge units
-DIS_W, DIS_L = nm(2.4), nm(13.5)                          # X4.XMU1A..XMU4B
-DIS_COLUMNS = (("XMU1A", "XMU2A", "XMU3A", "XMU4A"), ("XMU4B", "XMU3B", "XMU2B", "XMU1B"))
+DIS_W, DIS_L = nm(4.8), nm(13.5)                          # X4.XMU1A..XMU4D
+DIS_STACK = "ABCD"
+# columns left to right, bottom row first; every unit is point-symmetric about the array centre
+DIS_COLUMNS = (("XMU1A", "XMU2A", "XMU3A", "XMU4A"), ("XMU4B", "XMU3B", "XMU2B", "XMU1B"),
+               ("XMU1C", "XMU2C", "XMU3C", "XMU4C"), ("XMU4D", "XMU3D", "XMU2D", "XMU1D"))
 DIS_GAP = 800
 DIS_CHANNEL = 3400
 
@@ -341,7 +344,7 @@ def discharge_array(cv, wiring, x, y):
     length = 2 * SD + DIS_L
     pitch = DIS_W + DIS_GAP
     left = x + 1500
-    columns = (left, left + length + DIS_CHANNEL)
+    columns = [left + index * (length + DIS_CHANNEL) for index in range(len(DIS_COLUMNS))]
     rows = [y + 1400 + row * pitch for row in range(6)]
     devices = {}
 
@@ -354,31 +357,39 @@ def discharge_array(cv, wiring, x, y):
             devices[name] = mos(cv, column, row, DIS_W, DIS_L, side=None)
         cv.box(POLY, column + SD, rows[1] - 130, column + SD + DIS_L, rows[4] + DIS_W + 130)
 
-    # strap ndis across both gates between units
+    # strap ndis between units, on met1 over the channel taps
     contact_x = left - 800
     straps = []
     for row in rows[1:4]:
         middle = row + DIS_W + DIS_GAP // 2
-        cuts = []
         for column in columns:
-            for cut in fit(column + SD, column + SD + DIS_L, 170, 340, 50):
+            cuts = fit(column + SD, column + SD + DIS_L, 170, 340, 50)
+            for cut in cuts:
                 cv.box(LICON, cut, middle - 85, cut + 170, middle + 85)
-                cuts.append(cut)
-        cv.box(NPC, columns[0] + SD, middle - 185, columns[1] + SD + DIS_L, middle + 185)
-        cv.box(LI, contact_x - 85, middle - 85, cuts[-1] + 250, middle + 85)
-        mcon(cv, contact_x, middle)
+            cv.box(NPC, column + SD, middle - 185, column + SD + DIS_L, middle + 185)
+            cv.box(LI, cuts[0] - 80, middle - 85, cuts[-1] + 250, middle + 85)
+            for cut in fit(cuts[0] - 80, cuts[-1] + 250, 170, 720, 60):
+                cv.box(MCON, cut, middle - 85, cut + 170, middle + 85)
+        wire(cv, MET1, contact_x, middle, columns[-1] + SD + DIS_L, middle, 290)
         straps.append(middle)
     wire(cv, MET1, contact_x, straps[0], contact_x, straps[-1], 290)
     wiring.channel("ndis", {"ndis": straps[0]})
     wiring.reach("ndis", "ndis", contact_x)
 
     # surround with a guard ring
-    right = columns[1] + length
+    right = columns[-1] + length
     inner = (x, y, right + 700, rows[5] + DIS_W + 1100)
     outer, sides = ring(cv, *inner, "p")
 
+    # Tap the substrate down the middle of each channel, on li joined to the ring at both ends. The
+    # middle columns are otherwise too far from a tap for latch-up, and met1 is taken by the crossings.
+    for column in columns[:-1]:
+        tap_x = column + length + DIS_CHANNEL // 2 - 145
+        tap(cv, tap_x, inner[1], tap_x + 290, inner[3], "p", metal=False)
+        cv.box(LI, tap_x + 60, sides["s"][1] + 60, tap_x + 230, sides["n"][3] - 60)
+
     # tie dummies to vss
-    for device, ring_side in zip(dummies, ("s", "n") * 2):
+    for device, ring_side in zip(dummies, ("s", "n") * len(columns)):
         bar = device.gates[0]
         mcon(cv, *centre(bar))
         rail = sides[ring_side]
@@ -387,23 +398,24 @@ def discharge_array(cv, wiring, x, y):
         cv.box(MET1, device.sd[0][0], low, device.sd[-1][2], high)
 
     # tie unit sources to the ring
-    for name in DIS_COLUMNS[1]:
+    for name in DIS_COLUMNS[-1]:
         strip = devices[name].sd[1]
         cv.box(MET1, strip[0], strip[1], sides["e"][2], strip[3])
 
-    # cross the middle nodes in the channel
-    tracks = [columns[0] + length + 800 + 600 * unit for unit in range(4)]
-    for unit in range(4):
-        upper = devices[DIS_COLUMNS[0][unit]].sd[1]
-        lower = devices[f"XMU{unit + 1}B"].sd[0]
-        track = tracks[unit]
-        y_upper = upper[1] + 1700
-        y_lower = lower[1] + 700
-        wire(cv, MET1, upper[0], y_upper, track, y_upper, 320)
-        wire(cv, MET1, track, y_lower, lower[2], y_lower, 320)
-        via1(cv, track, y_upper)
-        via1(cv, track, y_lower)
-        wire(cv, MET2, track, y_upper, track, y_lower, 320)
+    # cross the stack nodes in the channels
+    for index in range(len(columns) - 1):
+        tracks = [columns[index] + length + 800 + 600 * unit for unit in range(4)]
+        for unit in range(4):
+            upper = devices[f"XMU{unit + 1}{DIS_STACK[index]}"].sd[1]
+            lower = devices[f"XMU{unit + 1}{DIS_STACK[index + 1]}"].sd[0]
+            track = tracks[unit]
+            y_upper = upper[1] + 1700
+            y_lower = lower[1] + 700
+            wire(cv, MET1, upper[0], y_upper, track, y_upper, 320)
+            wire(cv, MET1, track, y_lower, lower[2], y_lower, 320)
+            via1(cv, track, y_upper)
+            via1(cv, track, y_lower)
+            wire(cv, MET2, track, y_upper, track, y_lower, 320)
 
     # bring the unit drains and the ring out
     levels = {f"m{unit + 1}": centre(devices[name].sd[0])[1] for unit, name in enumerate(DIS_COLUMNS[0])}
@@ -671,7 +683,7 @@ def build(cv):
 
     # take the top plate up to the cap riser on met4
     cap_x = wiring.riser_x["cap"]
-    top_y = plate[3] + 700
+    top_y = max(dis_outer[3], plate[3]) + 700
     unit_x = mim_x + 1000 + MIM_SIZE // 2
     via3(cv, cap_x, top_y)
     wire(cv, MET4, cap_x, top_y, unit_x, top_y, 1000)

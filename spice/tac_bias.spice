@@ -33,14 +33,22 @@ XMN4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.5
 * Tuned at tt to 0.5 uA, because narrow-width effects made a plain 1/32 copy of a unit run 65% high.
 * The diode is four unit stacks, so the units see their own geometry.
 XMP1 ndis pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.03 l=3.7 ad=0.3 as=0.3 pd=2.64 ps=2.64
-XMD1A ndis ndis md1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMD1B md1 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMD2A ndis ndis md2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMD2B md2 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMD3A ndis ndis md3 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMD3B md3 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMD4A ndis ndis md4 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMD4B md4 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+XMD1A ndis ndis md1a vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD1B md1a ndis md1b vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD1C md1b ndis md1c vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD1D md1c ndis vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD2A ndis ndis md2a vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD2B md2a ndis md2b vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD2C md2b ndis md2c vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD2D md2c ndis vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD3A ndis ndis md3a vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD3B md3a ndis md3b vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD3C md3b ndis md3c vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD3D md3c ndis vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD4A ndis ndis md4a vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD4B md4a ndis md4b vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD4C md4b ndis md4c vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMD4D md4c ndis vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
 
 * cascode gate for the discharge units
 * 0.8 uA into a 0.5/4 diode puts vcasn near 0.80 V, so the unit drains sit at 0.18 to 0.19 V at every

@@ -17,8 +17,11 @@ XM3 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XM4 o1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage, 8 uA
-* PMOS load copies the bias diode; the short NMOS sinks it with o1 near the mirror's own level
-XM5 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS load copies the bias diode. The NMOS is 8/5 of the mirror device at the same L, so it sinks
+* those 8 uA with o1 at the mirror's level and the static trip point sits on inn.
+* On the ramp bench at tt the former 4/0.5 NMOS tripped at -1.6 mV (range 0) and +0.6 mV (range 1)
+* from a static offset of +1.9 mV, and this one trips at -3.7 and -1.4 mV from the lag alone.
+XM5 o2 o1 vss vss sky130_fd_pr__nfet_01v8 w=3.2 l=1 ad=0.93 as=0.93 pd=6.98 ps=6.98
 XM6 o2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output

@@ -3,15 +3,24 @@
 .subckt tac_idis vdd vss ndis vcasn rng dis cap rep
 
 * discharge units, 125 nA each
-* two 2.4/13.5 devices in series act as one 2.4/27 device of 65 um2, since one kit device stops at L = 20 um
-XMU1A m1 ndis u1 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU1B u1 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU2A m2 ndis u2 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU2B u2 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU3A m3 ndis u3 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU3B u3 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU4A m4 ndis u4 vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMU4B u4 ndis vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=13.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
+* Four 4.8/13.5 devices in series act as one 4.8/54 device of 259 um2, since one kit device stops at
+* L = 20 um. The area is set by matching, because the 4:1 range ratio rests on these units alone.
+XMU1A m1 ndis u1a vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU1B u1a ndis u1b vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU1C u1b ndis u1c vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU1D u1c ndis vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU2A m2 ndis u2a vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU2B u2a ndis u2b vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU2C u2b ndis u2c vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU2D u2c ndis vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU3A m3 ndis u3a vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU3B u3a ndis u3b vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU3C u3b ndis u3c vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU3D u3c ndis vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU4A m4 ndis u4a vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU4B u4a ndis u4b vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU4C u4b ndis u4c vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMU4D u4c ndis vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
 
 * cascodes
 * weak inversion at W/L = 0.5, so each needs about 0.1 V; 2 um long for the gain that keeps the unit
@@ -26,7 +35,7 @@ XMK4 dout gk m4 vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 * Range 1 grounds the gates of cascodes 2 to 4 and dumps their units to vdd through cascodes of their
 * own, so every unit drain stays put in both ranges and the capacitance on dout does not change with
 * the range. The unit gates and drains never move, so a range change does not disturb ndis, whose
-* 0.5 uA needs microseconds to recover from a kick on eight unit gates.
+* 0.5 uA needs microseconds to recover from a kick on sixteen unit gates.
 XMI1 rng_b rng vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMI2 rng_b rng vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * gate switches, static between range changes; 1 um long, since the off one leaks from vcasn

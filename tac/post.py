@@ -496,6 +496,31 @@ RAMPSTART_FIT_START = 100e-9
 RAMPSTART_FIT_STOP = 250e-9
 
 
+def ramp_start(name, waves, vdd):
+    time, cap = waves["time"], waves["cap"]
+    edges = crossings(time, waves["dis"], vdd / 2, "rise")
+    if edges.size != 1:
+        raise MeasurementError(f"{name}: dis rises {edges.size} times, expected once")
+    edge = float(edges[0])
+
+    # Take the held level just before the dis edge
+    before = edge - RAMPSTART_HELD_BEFORE
+    held = value_at(time, cap, before, "cap")
+    above = held - value_at(time, waves["rep"], before, "rep")
+    if not above > 0:
+        raise MeasurementError(f"{name}: the capacitor is not above the replica before the ramp")
+
+    # Extrapolate the steady ramp back to the edge
+    start, stop = edge + RAMPSTART_FIT_START, edge + RAMPSTART_FIT_STOP
+    for when in (start, stop):
+        value_at(time, cap, when, "cap")
+    inside = (time >= start) & (time <= stop)
+    slope, line, _ = fits.linear_fit(time[inside] - edge, cap[inside])
+    if not slope < 0:
+        raise MeasurementError(f"{name}: the capacitor does not ramp down after the edge")
+    return edge, above, held - line, slope
+
+
 def post_rampstart(folder, log):
     vdd = supply()
     figures, losses = [], {}
@@ -504,28 +529,7 @@ def post_rampstart(folder, log):
             name = f"rampstart_r{selected}_{level}.dat"
             log(f"reading {name}")
             waves = read_wrdata(folder / name, ["cap", "rep", "dis"])
-            time, cap = waves["time"], waves["cap"]
-            edges = crossings(time, waves["dis"], vdd / 2, "rise")
-            if edges.size != 1:
-                raise MeasurementError(f"{name}: dis rises {edges.size} times, expected once")
-            edge = edges[0]
-
-            # Take the held level just before the dis edge
-            before = edge - RAMPSTART_HELD_BEFORE
-            held = value_at(time, cap, before, "cap")
-            above = held - value_at(time, waves["rep"], before, "rep")
-            if not above > 0:
-                raise MeasurementError(f"{name}: the capacitor is not above the replica before the ramp")
-
-            # Extrapolate the steady ramp back to the edge
-            start, stop = edge + RAMPSTART_FIT_START, edge + RAMPSTART_FIT_STOP
-            for when in (start, stop):
-                value_at(time, cap, when, "cap")
-            inside = (time >= start) & (time <= stop)
-            slope, line, _ = fits.linear_fit(time[inside] - edge, cap[inside])
-            if not slope < 0:
-                raise MeasurementError(f"{name}: the capacitor does not ramp down after the edge")
-            loss = held - line
+            _, above, loss, slope = ramp_start(name, waves, vdd)
             log(f"range {selected} {level}: {above * 1e3:.2f} mV above the replica, "
                 f"ramp {slope * 1e-3:.2f} mV/us, loss {loss * 1e3:.4f} mV")
             figures += [
