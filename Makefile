@@ -58,10 +58,12 @@ build/gds/tac_core.gds: layout/tac_core.py
 layout: gds
 	signoff run signoff/tac_core.toml --only drc,lvs
 
+# the datasheet's curves come from the run folders of the last `make signoff`
 plots: cosim gds
 	signoff sim signoff/tac.toml steer --corner tt --out build/signoff/plot-steer
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_conversion.py
 	$(PYTHON_EXE) layout/tac_core.py --png doc/plots/tac_core_layout.png
+	$(PYTHON) -m tac.plots build/signoff/tac/spec "signoff run signoff/tac.toml"
 
 clean:
 	rm -rf build

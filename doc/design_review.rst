@@ -56,8 +56,9 @@ First review
    * - 5
      - The 4:1 range steps could not match with 8 um2 NMOS and 40 um2 PMOS units.
      - serious
-     - PMOS units of 140 um2 (50/2.8), NMOS units as two 2.4/13.5 devices in series (65 um2), each
-       a separate instance.
+     - PMOS units of 140 um2 (50/2.8), NMOS units first as two 2.4/13.5 devices in series (65 um2)
+       and now, after the drawn core spread the 4:1 ratio twice as wide as budgeted, as four
+       4.8/13.5 devices in series (259 um2), each a separate instance.
      - slope_ratio_mismatch over 10 fixed-seed samples. On the extracted core one sample reads 4.13,
        and the discharge 4:1 ratio alone spreads 0.82% rms, about twice the budget, so the row
        stands in signoff/pending.

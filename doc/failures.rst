@@ -194,5 +194,42 @@ devices and drew new samples. The first drawn layout gave slope ratios of 3.90 t
 samples and the second 3.93 to 4.13, one sample over the 4.12 limit. The discharge 4:1 ratio alone
 spreads 0.82% rms over ten samples at tt (`signoff sim signoff/tac.toml idis --corner tt --samples
 10` on commit 7620b18), about twice the 0.43% that the matching
-budget gave each source, so the two-device NMOS stacks of 65 um2 match worse than planned. The row
-stands in signoff/pending until the discharge units grow.
+budget gave each source, so the two-device NMOS stacks of 65 um2 match worse than planned. Each unit
+is now four 4.8/13.5 devices in series (259 um2, four times the area at the same W/L), drawn as four
+columns of one common-centroid array, with the discharge reference in tac_bias grown to match. Over
+40 samples at tt the ratio error spread fell from 0.66% to 0.26% standard deviation, and its range
+from -1.48 to +1.39% to -0.45 to +0.59% (`signoff sim signoff/tac.toml idis --corner tt --samples
+40`, before the change on commit 2a95cf0 and after it on the files of commit 907729d). The core grew from 12,141
+to 14,505 um2.
+
+Comparator lag on the ramp
+--------------------------
+The second stage's 4/0.5 NMOS sank far more than the 8 uA of its PMOS load with o1 at the
+first-stage mirror's level, which gave the comparator a static offset of +1.9 mV at tt (+3.1 mV at
+ff_hot). That offset partly cancelled the comparator's lag on the range-0 ramp and overcompensated it
+on the slower range-1 ramp, so the trip came 5 ns late in range 0 and 8 ns early in range 1 (36 ns
+early at ff_hot). The NMOS is now 3.2/1, 8/5 of the mirror device at the same length, and the static
+offset is within 0.2 mV at the three corners. What remains is the lag itself, about 12 ns on the
+range-0 slope and 18 to 20 ns on the range-1 slope at every corner (comp_ramp deck in a scratch
+configuration at each corner). The model takes the trip delay of each range from that deck.
+
+Model count on a clock edge
+---------------------------
+The first model computed its count from the trip time in real arithmetic, but scheduled the trip on
+the simulator's 1 ps grid. For an interval of 1.5 periods the computed trip fell 4 fs after ramp edge
+192 and the scheduled one exactly on it, where the control sampled it, so the model expected count 194
+and the control gave 193 (ctrl bench). The model now rounds the trip to the grid first and moves a trip
+that meets an edge one grid step later, and the case stays in the ctrl bench.
+
+Model two counts low at ss_cold
+-------------------------------
+The first model took the ramp-start loss as the rampstart bench defines it, the held level less the
+ramp fitted 100 to 250 ns after the dis edge and extrapolated back to it, and the discharge current
+from the difference of the two levels' crossing times. With the larger discharge units the nodes
+that the ramp start disturbs take about 300 ns to settle at ss_cold, so that fit still sees them,
+and part of the loss comes back before the crossing. The extrapolated loss at the low range-0 level
+was 2.24 mV where the crossing showed 0.94 mV, and the model read one to two counts under the
+transistors in range 0 at ss_cold (model bench in the clean-clone run of 722c5e1). The model now
+takes the discharge current from the steady slope over 40 to 90% of the long ramp, and the loss at
+each level as the held level less that current over the time to the crossing. On the same run's
+files this gives codes within one count of the transistors at the three corners.

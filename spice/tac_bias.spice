@@ -31,7 +31,8 @@ XMN4 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.5
 
 * discharge reference, 0.5 uA
 * Tuned at tt to 0.5 uA, because narrow-width effects made a plain 1/32 copy of a unit run 65% high.
-* The diode is four unit stacks, so the units see their own geometry.
+* The diode is four unit stacks, so the units see their own geometry. The larger stacks sit ndis 5 mV
+* lower, and the range-0 current at tt is now 0.502 uA; the model takes the measured current.
 XMP1 ndis pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.03 l=3.7 ad=0.3 as=0.3 pd=2.64 ps=2.64
 XMD1A ndis ndis md1a vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18
 XMD1B md1a ndis md1b vss sky130_fd_pr__nfet_01v8 w=4.8 l=13.5 ad=1.39 as=1.39 pd=10.18 ps=10.18

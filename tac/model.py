@@ -23,6 +23,7 @@ PATH_PHASES = (0.5, 15.5)
 CAPACITANCE_WINDOW = (10e-9, 90e-9)
 RAMP_RUN = 8e-6
 RAMP_STEP = 1e-9
+STEADY_RAMP = (0.4, 0.9)
 RAMPSTART_CHARGE_START = 30e-9
 SOURCE_EDGE = 50e-12
 CONVERSIONS = 4
@@ -209,17 +210,25 @@ def ramp(name, waves, vdd, source_edge):
     falls = falls[falls > edge]
     if falls.size == 0:
         raise MeasurementError(f"{name}: the capacitor never returns to the replica")
-    return {"held": above, "loss": loss, "duration": float(falls[0]) - edge, "offset": edge - source_edge}
+    duration = float(falls[0]) - edge
+
+    # Take the steady slope late in the ramp, after the nodes that the ramp start disturbed have settled
+    inside = (time >= edge + STEADY_RAMP[0] * duration) & (time <= edge + STEADY_RAMP[1] * duration)
+    slope, _, _ = fits.linear_fit(time[inside], waves["cap"][inside])
+    if not slope < 0:
+        raise MeasurementError(f"{name}: the capacitor does not ramp down")
+    return {"held": above, "start_loss": loss, "duration": duration, "slope": slope,
+            "offset": edge - source_edge}
 
 
 def ramp_parameters(low, high, cap):
-    # Current over the real ramp between the two levels, loss as a line in the held level
+    # Steady current from the long ramp, and the loss that it leaves at each level's crossing
     if not high["held"] > low["held"] or not high["duration"] > low["duration"]:
         raise MeasurementError("the ramp does not lengthen with the held level")
-    current = cap * ((high["held"] - high["loss"]) - (low["held"] - low["loss"])) / (
-        high["duration"] - low["duration"])
-    growth = (high["loss"] - low["loss"]) / (high["held"] - low["held"])
-    loss = low["loss"] - growth * low["held"]
+    current = -cap * high["slope"]
+    losses = [level["held"] - current * level["duration"] / cap for level in (low, high)]
+    growth = (losses[1] - losses[0]) / (high["held"] - low["held"])
+    loss = losses[0] - growth * low["held"]
     offset = (low["offset"] + high["offset"]) / 2
     return float(current), float(loss), float(growth), float(offset)
 
@@ -373,12 +382,14 @@ def measure_blocks(bench):
             name = f"rampstart_r{selected}_{level}.dat"
             source_edge = RAMPSTART_CHARGE_START + (fill * 2 + 4) * period + SOURCE_EDGE
             levels[level] = ramp(name, bench.read(name, ["cap", "rep", "dis"]), bench.vdd, source_edge)
+            log(f"range {selected} {level}: {levels[level]['held'] * 1e3:.2f} mV held, "
+                f"{levels[level]['start_loss'] * 1e3:.4f} mV lost at the ramp start")
         current, loss, growth, offset = ramp_parameters(levels["low"], levels["high"], cap)
         parameters[f"DISCHARGE_CURRENT_{selected}"] = current
         parameters[f"LOSS_{selected}"] = loss
         parameters[f"LOSS_GROWTH_{selected}"] = growth
         parameters[f"RAMP_OFFSET_{selected}"] = offset
-        log(f"range {selected}: discharge {current * 1e9:.3f} nA, loss {loss * 1e3:.4f} mV "
+        log(f"range {selected}: discharge {current * 1e9:.3f} nA, loss at the crossing {loss * 1e3:.4f} mV "
             f"+ {growth * 100:.4f}% of held, dis {offset * 1e12:.1f} ps after its source")
 
     # Comparator on each range's own slope

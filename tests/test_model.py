@@ -118,13 +118,28 @@ def test_ramp_parameters_known_answer():
     cap, current = 1.7e-12, 0.52e-6
 
     def level(held, loss):
-        return {"held": held, "loss": loss, "duration": cap * (held - loss) / current, "offset": 0.1e-9}
+        return {"held": held, "start_loss": 2 * loss, "duration": cap * (held - loss) / current,
+                "slope": -current / cap, "offset": 0.1e-9}
 
     low, high = level(0.125, 0.001 + 0.01 * 0.125), level(0.5, 0.001 + 0.01 * 0.5)
     found = model.ramp_parameters(low, high, cap)
     assert found == pytest.approx((current, 0.001, 0.01, 0.1e-9), rel=1e-9)
     with pytest.raises(MeasurementError):
         model.ramp_parameters(high, low, cap)
+
+
+def test_ramp_takes_the_steady_slope_and_the_crossing():
+    # Held 0.4 V over a 0.5 V replica, 2 mV lost at the edge that comes back within 100 ns
+    time = np.linspace(0, 2e-6, 20001)
+    edge, slope = 100e-9, -0.3e6
+    after = np.clip(time - edge, 0, None)
+    cap = 0.9 + slope * after - 2e-3 * np.exp(-after / 30e-9) * (time > edge)
+    waves = {"time": time, "cap": cap, "rep": np.full_like(time, 0.5),
+             "dis": np.where(time > edge, 1.8, 0.0)}
+    found = model.ramp("ramp", waves, 1.8, edge - 0.2e-9)
+    assert found["slope"] == pytest.approx(slope, rel=1e-6)
+    assert found["duration"] == pytest.approx(0.4 / 0.3e6, rel=1e-4)
+    assert found["offset"] == pytest.approx(0.2e-9, abs=0.1e-9)
 
 
 # Model output

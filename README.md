@@ -132,12 +132,14 @@ Other targets:
 | Target | What it does |
 |---|---|
 | `make tac CORNER=ss TEMP=0 RANGE=0` | One conversion at another corner (tt, ss or ff), temperature and range |
+| `make model CORNER=ss` | The model bench at one corner: its block benches, the eight transistor conversions and the model at the same intervals, then the eight codes side by side |
+| `make flow` | The control through the stock OpenROAD flow into build/flow, timed at the slow and fast corners |
 | `make sweep RANGE=1` | The end-of-charge voltage at 16 trigger phases with its INL, then the four full conversions of each range with their codes and conversion times |
 | `make layout` | Draws tac_core into build/gds/tac_core.gds with layout/tac_core.py, then runs signoff's DRC and LVS on it |
 | `make gds` | Only draws the core |
 | `make cosim` | Builds the control's co-simulation library into build/cosim |
 | `make synth-check` | Synthesises the control with Yosys |
-| `make plots` | Reruns the steering bench, redraws doc/plots/steering.png and the layout picture doc/plots/tac_core_layout.png |
+| `make plots` | Reruns the steering bench, redraws doc/plots/steering.png and the layout picture, and draws the datasheet's curves from the run folders of the last `make signoff` |
 | `make test` | Runs the pytest suite |
 
 `.ci/run` installs what is missing, builds everything from source and calls `make check`. Every
@@ -155,8 +157,8 @@ layout/tac_core.py draws it. tac_channel is the hierarchy file that the channel 
 | tac_isrc | four separate 50/2.8 PMOS units of 16 uA, drain switches that dump three units to vss in range 1, one 40/0.5 lvt cascode regulated to vxref by a follower-shifted PMOS amplifier |
 | tac_steer | hvt 20/0.3 PMOS pair with make-before-break drivers, lvt replica diode (300/1) |
 | tac_cap | four 14x14 um cap_mim_m3_1 units (1.62 pF), NMOS reset switch to the replica |
-| tac_idis | four 125 nA units, each two 2.4/13.5 NMOS in series under its own weak-inversion cascode, dump cascodes and NMOS dump switches for range 1, minimum NMOS steering pair |
-| tac_comp | two-stage comparator with an lvt PMOS pair, kit inverter on the output |
+| tac_idis | four 125 nA units, each four 4.8/13.5 NMOS in series (259 um2) under its own weak-inversion cascode, dump cascodes and NMOS dump switches for range 1, minimum NMOS steering pair |
+| tac_comp | two-stage comparator with an lvt PMOS pair, second stage centred on the first-stage mirror, kit inverter on the output |
 | tac_window | trigger flip-flop, FF1 on a replica of its clock-to-output path, FF2 on the clock, clock gate, reset request, all sky130_fd_sc_hd cells |
 | tac_ctrl | rtl/tac_ctrl.sv in ngspice through d_cosim, one bridge card with levels from vdd, kit buffers on the outputs |
 
@@ -176,44 +178,8 @@ saturated switch cascodes the units (doc/failures.rst).
 
 The control (rtl/tac_ctrl.sv) is synthesisable SystemVerilog. It sequences the charge, hold and
 ramp of one conversion, counts clock edges during the ramp and drives the reset request of the
-window. It never sees the trigger itself, only the window's stop.
-
-| Port | Direction | Function |
-|---|---|---|
-| clk | in | System clock (160 MHz in range 0, 40 MHz in range 1) |
-| rst_n | in | Asynchronous reset, active low |
-| rng | in | Range select, synchronised by two flip-flops |
-| stop | in | End of charge from the window, sampled on clk |
-| trip | in | Comparator output, synchronised by two flip-flops |
-| dis | out | Discharge steering, high only in RAMP (tac_idis makes its own complement) |
-| arm | out | Arms the window's trigger flip-flop |
-| rst_req | out | Closes the capacitor reset switch |
-| code[7:0] | out | Count less 64, clamped to 0..255, held until the next conversion |
-| valid | out | One-cycle pulse when a new code is out |
-
-| State | Lasts | Outputs |
-|---|---|---|
-| ARMED | until stop is sampled high | arm high |
-| CHARGE | one cycle, from the first stop sample | all low |
-| HOLD | 4 cycles | all low |
-| RAMP | until the synchronised trip, or count 511 | dis high |
-| DONE | 2 cycles | rst_req high, valid in the first cycle |
-| SETTLE | 4 cycles with stop low, 128 after a range change | rst_req high |
-
-The control cannot observe the charge, so CHARGE begins at the first stop sample, after the window
-has ended the charge, and absorbs the second sample of the window's two-cycle stop. A count of 511
-ends the ramp with code 255 and a valid pulse.
-
-A stop whose first sample falls within three edges of the edge that raised arm is discarded, because
-that trigger may have met the arming edge. The control then drops arm, closes the reset and waits
-in SETTLE, with no code and no valid. SETTLE counts only cycles with stop low, so the control never
-re-arms while stop is high. When the synchronised rng changes, in any state, the conversion is
-aborted without valid and SETTLE lasts 128 cycles of the new clock. The range found just after
-reset is taken as applied, so a release in range 1 needs no range settle.
-
-In ngspice the logic is two-state. Hold rst_n low across at least one clock edge, because a reset
-that is low from the start is applied only at the first edge. The bridges switch at 0.3 and 0.7 of
-vdd and drive 0 to vdd with 10 ps delays, and each output reaches its pin through a kit buf_2.
+window. In ngspice it runs through d_cosim with Verilator. Its ports, states and rules, its
+self-checking bench around the model and its OpenROAD flow are described in doc/control.rst.
 
 ## Benches
 
@@ -237,6 +203,9 @@ benches share benches/channel_fixture.spice (supply, bias current, the channel a
 | settle | the first range-0 code after a change from range 1 against a settled code at the same interval |
 | discard | what a trigger in the first cycle after arming leaves (stops, valid pulses) and the code of the next normal conversion |
 | abort | rst_n asserted in the middle of the ramp: valid pulses of the aborted conversion, the capacitor against the replica before the next charge, and the next conversion's code |
+| model | a command bench (`python3 -m tac.model`): the capacitance, the charge path at two intervals a range (charge current, chg width beyond the interval, held pedestal), the ramp start and ramp at two levels a range (loss, discharge current, dis delay), the comparator's trip delay on each range's own slope (comp_ramp deck), the four full conversions of each range on transistors, then the model (model/tac_model.sv) in Icarus at the same intervals and over 8192 stratified random range-0 intervals; prints error_lsb, dnl_lsb, the sixteen codes and every parameter |
+| ctrl | a command bench (`python3 -m tac.ctrl`): benches/ctrl_tb.sv, the control around the model in Icarus, prints failures and reset_unknowns (doc/control.rst) |
+| flow | a command bench (flow/run.sh): the control through the stock OpenROAD flow, prints setup_slack_ns, hold_slack_ns and drc_violations |
 | core | inl_lsb of the drawn core alone from 16 charge times over T to 2T in range 0 (signoff/tac_core.toml) |
 
 Kit standard cells are simulated from the kit's own transistor netlists, which carry no junction
