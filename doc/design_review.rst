@@ -59,9 +59,10 @@ First review
      - PMOS units of 140 um2 (50/2.8), NMOS units first as two 2.4/13.5 devices in series (65 um2)
        and now, after the drawn core spread the 4:1 ratio twice as wide as budgeted, as four
        4.8/13.5 devices in series (259 um2), each a separate instance.
-     - slope_ratio_mismatch over 10 fixed-seed samples. On the extracted core one sample reads 4.13,
-       and the discharge 4:1 ratio alone spreads 0.82% rms, about twice the budget, so the row
-       stands in signoff/pending.
+     - slope_ratio_mismatch over 10 fixed-seed samples on the extracted core. With the two-device
+       units one sample read 4.13 and the discharge 4:1 ratio alone spread 0.82% rms, about twice
+       the budget. With the four-device units the ratio spreads 0.26% over 40 samples and the ten
+       samples of the row read 3.94 to 4.06.
    * - 6
      - The discharge stack ran out of headroom near the replica at ff_hot in range 1.
      - serious

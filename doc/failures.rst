@@ -232,4 +232,5 @@ was 2.24 mV where the crossing showed 0.94 mV, and the model read one to two cou
 transistors in range 0 at ss_cold (model bench in the clean-clone run of 722c5e1). The model now
 takes the discharge current from the steady slope over 40 to 90% of the long ramp, and the loss at
 each level as the held level less that current over the time to the crossing. On the same run's
-files this gives codes within one count of the transistors at the three corners.
+files this gives codes within one count of the transistors at the three corners, and the clean-clone
+run of 3542f4e reads 0, 1 and 1 LSB at tt, ss_cold and ff_hot.

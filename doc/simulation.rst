@@ -143,3 +143,60 @@ step cap, and range 0 takes 31. The tac run takes 27 s against 72 s.
 In the clean-clone run of `.ci/run` on commit 89dc973, with the drawn core and the new benches,
 the simulation runs added up to 176 core-minutes (111 of them conv) and CI took 25.2 minutes of
 wall time on 8 cores. The README breaks that down by bench.
+
+Cost of the CI run of 3542f4e
+-----------------------------
+
+The clean-clone run of ``.ci/run`` on commit 3542f4e took 57 minutes on 8 cores (exit 0), of which
+``signoff run signoff/tac.toml`` took about 51 and pytest with the co-simulation build about 2. The
+host ran every bench about twice as slowly as the host of the run of 89dc973 (25 minutes): the tac
+bench took 3.3 core-minutes a run against 1.3 on the same deck. The simulation runs of
+signoff/tac.toml add up to 389 core-minutes, summed from each run folder's deck to its last file, and
+the whole run used 397 CPU minutes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - conv
+     - 13
+     - 212
+   * - model
+     - 3
+     - 52
+   * - inl
+     - 3
+     - 25
+   * - window
+     - 3
+     - 23
+   * - settle
+     - 3
+     - 18
+   * - discard
+     - 3
+     - 17
+   * - abort
+     - 3
+     - 14
+   * - tac
+     - 3
+     - 10
+   * - rampstart
+     - 3
+     - 7
+   * - steer
+     - 4
+     - 5
+   * - flow
+     - 1
+     - 4
+   * - startup, idis, stab, ctrl, noise
+     - 11
+     - 2
+
+That is over the 30 minutes and 240 core-minutes aimed at, within the 120 minutes allowed. The model
+bench adds three conversion runs of conv's size, as its comparison needs, and conv over ten
+mismatch samples remains the largest part.

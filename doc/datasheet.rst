@@ -1,0 +1,600 @@
+circa-stamp TAC channel
+=======================
+
+circa-stamp is one channel of a time-to-amplitude converter with Wilkinson single-slope read-out
+for SKY130. It measures the interval from a photon trigger to the second rising clock edge after
+it and gives it out as an 8-bit code, with no trim. You place one channel under each pixel group of
+a SPAD matrix, as the fine-time stage of a TOF-PET readout, and you feed it the system clock, a
+bias current and the trigger.
+
+A trigger steers a 64 uA charge current onto a 1.6 pF MIM capacitor until the second clock edge.
+The held voltage is then ramped back to its start level by a current 128 times smaller while the
+control counts clock edges, so the interval is stretched 128 times. The code is that count less a
+pedestal of 64. The charge source is never switched off: between conversions it runs into a
+replica load at the reset level, so every charge starts from a settled current.
+
+Ranges
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Range
+     - rng
+     - Clock
+     - Full scale
+     - LSB
+     - Charge current
+     - Discharge current
+   * - 0
+     - low
+     - 160 MHz
+     - 12.5 ns
+     - 48.8 ps
+     - 64 uA
+     - 0.5 uA
+   * - 1
+     - high
+     - 40 MHz
+     - 50 ns
+     - 195 ps
+     - 16 uA
+     - 0.125 uA
+
+The interval you measure lies in the upper half of the range, from one clock period T to 2T, which
+lands near codes 64 to 192. Full scale puts 800 fC on the capacitor, a ramp of 0.5 V.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.62 to 1.98 V
+   * - vss
+     - supply
+     - ground
+   * - ibias
+     - input, current
+     - bias current into the channel, 8 uA, sunk by an NMOS diode to vss
+   * - clk
+     - input
+     - system clock, 160 MHz in range 0 and 40 MHz in range 1
+   * - trig
+     - input
+     - photon trigger, rising edge starts the charge
+   * - rng
+     - input
+     - range select, low for range 0, asynchronous
+   * - rst_n
+     - input
+     - reset, active low, asynchronous
+   * - code[7:0]
+     - output
+     - count less 64, clamped to 0 to 255, held until the next conversion
+   * - valid
+     - output
+     - high for one clock period when a new code is out
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Condition
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - 0 to 70 C
+   * - ibias
+     - 8 uA into the pin, from a source of high output impedance tied to vdd
+   * - clk
+     - 160 MHz in range 0, 40 MHz in range 1, 50% duty cycle, edges of 100 ps through 1 kOhm
+   * - trig
+     - edges of 100 ps through 1 kOhm, high for at least 1 ns
+   * - rst_n
+     - low across at least two rising clock edges
+   * - Loads on code and valid
+     - 10 fF each, as simulated; each pin is driven by a kit buf_2
+
+The channel was simulated only with 8 uA on ibias. The charge and discharge currents are both
+mirrored from it, so the gain of the code rests on their ratio, but the headroom of the charge
+source and the conversion time have not been simulated away from 8 uA. The trigger flip-flop needs
+a pulse of 0.36 ns in the kit's slow 1.60 V library, and the benches use pulses of 3 ns.
+
+Conversion timing
+-----------------
+
+The diagram shows one conversion, with edges counted from the edge A that raises arm. The trigger
+arrives between edges A+1 and E1, and the charge runs from the trigger to the second edge after it
+(E2). The control first samples stop at E3, holds for four cycles and starts the ramp at E8.
+
+::
+
+   edge     A   A+1 E1  E2  E3  E4              E8                       V   V+1                 V+6
+   clk     _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾| ... _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|
+   arm     __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________________________ ... ______________________________________|‾‾‾‾‾
+   trig    _______|‾|__________________________________ ... ____________________________________________
+   chg     _______|‾‾‾‾‾‾|_____________________________ ... ____________________________________________
+   stop    ______________|‾‾‾‾‾‾‾|_____________________ ... ____________________________________________
+   dis     ______________________________________|‾‾‾‾‾ ... ‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_____________________________
+   trip    ____________________________________________ ... ___|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   valid   ____________________________________________ ... ______________|‾‾‾|_________________________
+   code    = previous code ============================ ... =============X new code ====================
+
+The ramp ends at the third edge after the comparator trips (two synchroniser stages), where valid
+rises and the new code appears. valid stays high for one period, and code is held until
+the next conversion ends. Capture code on the rising clock edge that samples valid high. The
+channel re-arms six edges after valid, and a trigger is accepted from the edge after that.
+A trigger whose stop is first sampled at the third edge after arming or earlier is discarded
+without a code, because it may have met the arming edge.
+
+At full scale (2T) the first edge that accepts the next trigger comes 1.81 us after a trigger in
+range 0 and 7.16 us after it in range 1 at ff_hot, the corner with the longest conversion, so the
+channel converts periodic events at up to about 550 kHz in range 0 and about 140 kHz in range 1.
+valid and the new code appear 150 to 194 ps after the clock edge at the three corners (tac bench).
+
+A trigger while the channel is not armed does nothing, because the trigger flip-flop takes arm as
+its data. A second trigger during the charge does nothing either.
+
+Range change and reset
+----------------------
+
+rng is asynchronous and passes two flip-flops on clk. A change aborts the conversion in progress
+without a code, and the channel re-arms 128 periods of the new clock later, so change the clock and
+rng together and drop the triggers of those 128 periods. Both sources keep every unit biased in both
+ranges, so the first code after the settle reads like a settled one (row range_settle).
+
+rst_n clears the control and the window at once. Hold it low across at least two rising clock edges.
+Every output is known while rst_n is low, with code at 0, valid, arm and dis low and the capacitor
+reset closed, and the channel arms at the fourth rising edge after rst_n rises. A reset in the
+middle of a ramp gives no code, and the next conversion is normal (rows abort_valid, abort_restart
+and abort_function).
+
+Power-up
+--------
+
+After the supply ramps up, the charge current is within 1% of its final value in 1.68 to 1.73 us at
+every corner (row startup). The discharge reference charges the gates of sixteen long unit devices
+from 0.5 uA and is slower: in a probe run at tt made while the discharge units were resized, which
+is not a bench of the project, ndis took about 18 us to settle within 0.1%. Leave 20 us between
+power-up and the first trigger whose code you keep.
+
+Performance
+-----------
+
+The figures below come from the clean-clone run of ``.ci/run`` on commit 3542f4e (2026-12-20), in
+which ``signoff run signoff/tac.toml`` ran every bench at three corners: tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C, low MIM capacitance) and ff_hot (1.98 V, 70 C, high MIM capacitance), with ten
+fixed-seed mismatch samples at tt for the slope ratio. Every transistor figure comes from the
+extracted layout of the core (capacitance only) with the bias, comparator, window and the control's
+buffers from their schematics. Where says which netlist or model a row ran on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Corner
+     - Least
+     - Greatest
+     - Status
+     - Where
+   * - Code error of one range-0 conversion at 1.5 clock periods, typical
+     - at least -16, at most 16
+     - 13
+     - LSB
+     - tt
+     - 13
+     - 13
+     - met
+     - extracted core
+   * - Code error of one range-0 conversion at 1.5 clock periods
+     - at least -40, at most 40
+     - 15
+     - LSB
+     - ff_hot
+     - 13
+     - 15
+     - met
+     - extracted core
+   * - Analog channel power, range 0, 1.8 V, 27 C
+     - at most 0.6
+     - 0.23057
+     - mW
+     - tt
+     - 0.23057
+     - 0.23057
+     - met
+     - extracted core
+   * - INL, range 0, end-of-charge voltage, gain and offset fitted, no trim
+     - at most 2
+     - 0.10069
+     - LSB
+     - ss_cold
+     - 0.025316
+     - 0.10069
+     - met
+     - extracted core
+   * - INL, range 0, end-of-charge voltage (stretch)
+     - at most 0.5
+     - 0.10069
+     - LSB
+     - ss_cold
+     - 0.025316
+     - 0.10069
+     - met (stretch)
+     - extracted core
+   * - Smallest code step between the four full conversions, both ranges
+     - at least 1
+     - 40
+     - LSB
+     - tt
+     - 40
+     - 41
+     - met
+     - extracted core
+   * - Code slope ratio, range 0 over range 1, no trim
+     - at least 3.88, at most 4.12
+     - 3.9618
+     -
+     - ff_hot
+     - 3.9618
+     - 4.0096
+     - met
+     - extracted core
+   * - Code slope ratio, range 0 over range 1, fixed-seed mismatch
+     - at least 3.88, at most 4.12
+     - 4.0592
+     -
+     - tt sample 5
+     - 3.9419
+     - 4.0592
+     - met
+     - extracted core
+   * - Full-scale conversion time, range 0
+     - at most 2
+     - 1.7665
+     - us
+     - ff_hot
+     - 1.7485
+     - 1.7665
+     - met
+     - extracted core
+   * - Full-scale conversion time, range 1
+     - at most 7.5
+     - 6.9805
+     - us
+     - ff_hot
+     - 6.8244
+     - 6.9805
+     - met
+     - extracted core
+   * - Input-referred timing noise, range 0, estimate from .noise
+     - at most 15
+     - 7.3962
+     - ps
+     - tt
+     - 7.3962
+     - 7.3962
+     - met
+     - extracted core
+   * - Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp
+     - at least 45
+     - 90.304
+     - deg
+     - ss_cold
+     - 90.304
+     - 95.996
+     - met
+     - extracted core
+   * - Supply ramp to charge current within 1% of final
+     - at most 2
+     - 1.7307
+     - us
+     - ss_cold
+     - 1.6783
+     - 1.7307
+     - met
+     - extracted core
+   * - Model against transistors, four full conversions in each range
+     - at most 1
+     - 1
+     - LSB
+     - ss_cold
+     - 0
+     - 1
+     - met
+     - model and extracted core
+   * - DNL on the model (stretch)
+     - at most 0.3
+     - 0.041723
+     - LSB
+     - ss_cold
+     - 0.02602
+     - 0.041723
+     - met (stretch)
+     - model
+   * - Self-checking control bench around the model
+     - at most 0
+     - 0
+     -
+     - tt
+     - 0
+     - 0
+     - met
+     - RTL and model
+   * - Unknown outputs after reset, Icarus
+     - at most 0
+     - 0
+     -
+     - tt
+     - 0
+     - 0
+     - met
+     - RTL and model
+   * - Worst setup slack, slow and fast corners, 5% derate
+     - at least 0
+     - 0.5038
+     - ns
+     - tt
+     - 0.5038
+     - 0.5038
+     - met
+     - routed control
+   * - Worst hold slack, slow and fast corners, 5% derate
+     - at least 0
+     - 0.2077
+     - ns
+     - tt
+     - 0.2077
+     - 0.2077
+     - met
+     - routed control
+   * - Routing violations after detailed routing
+     - at most 0
+     - 0
+     -
+     - tt
+     - 0
+     - 0
+     - met
+     - routed control
+   * - First range-0 code after a change from range 1, against a settled code at the same interval
+     - at least -1, at most 1
+     - 0
+     - LSB
+     - tt
+     - 0
+     - 0
+     - met
+     - extracted core
+   * - Valid pulses from a trigger in the first cycle after arming
+     - at most 0
+     - 0
+     -
+     - tt
+     - 0
+     - 0
+     - met
+     - extracted core
+   * - Stops raised by the trigger in the arming cycle, so the discard case really ran
+     - at least 1
+     - 1
+     -
+     - tt
+     - 1
+     - 1
+     - met
+     - extracted core
+   * - Window decision boundary after the clock edge
+     - at least -100, at most 100
+     - 17.199
+     - ps
+     - ff_hot
+     - -3.2754
+     - 17.199
+     - met
+     - extracted core
+   * - Valid pulses from a conversion aborted by rst_n in the ramp
+     - at most 0
+     - 0
+     -
+     - tt
+     - 0
+     - 0
+     - met
+     - extracted core
+   * - Capacitor against the replica before the next charge, after a reset in the ramp
+     - at most 0.98
+     - 1.5882e-05
+     - mV
+     - ss_cold
+     - 1.0405e-06
+     - 1.5882e-05
+     - met
+     - extracted core
+   * - Code error of the conversion after a reset in the ramp
+     - at least -40, at most 40
+     - 15
+     - LSB
+     - ff_hot
+     - 13
+     - 15
+     - met
+     - extracted core
+   * - Charge current at the corner's ramp top against the start of the measured half
+     - at least -0.5, at most 0.5
+     - 0.30766
+     - %
+     - ss_cold
+     - 0.021064
+     - 0.30766
+     - met
+     - extracted core
+   * - Charge current at the ramp top against the start of the measured half, slow at 70 C
+     - at least -0.5, at most 0.5
+     - 0.32603
+     - %
+     - ss_cold temp=70
+     - 0.32603
+     - 0.32603
+     - met
+     - extracted core
+   * - Discharge current of range 0 over range 1, against 4, over the real ramp
+     - at least -0.2, at most 0.2
+     - -0.035159
+     - %
+     - ff_hot
+     - -0.035159
+     - -0.0002687
+     - met
+     - extracted core
+   * - Discharge current change over the range-0 ramp
+     - at least -0.3, at most 0.3
+     - 0.10271
+     - %
+     - ff_hot
+     - 0.046902
+     - 0.10271
+     - met
+     - extracted core
+   * - Discharge current change over the range-1 ramp
+     - at least -0.3, at most 0.3
+     - 0.050739
+     - %
+     - ff_hot
+     - 0.026137
+     - 0.050739
+     - met
+     - extracted core
+   * - Growth of the ramp-start loss with the held level, range 0 less range 1
+     - at least -0.1, at most 0.1
+     - 0.059782
+     - %
+     - ff_hot
+     - -0.055163
+     - 0.059782
+     - met
+     - extracted core
+
+Per corner
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Codes of the four range-0 conversions (conv)
+     - 80, 121, 161, 203
+     - 81, 122, 163, 203
+     - 81, 122, 163, 206
+   * - Codes of the four range-1 conversions (conv)
+     - 75, 116, 157, 198
+     - 74, 115, 155, 196
+     - 76, 118, 160, 202
+   * - Code slope ratio, range 0 over range 1 (conv)
+     - 3.990
+     - 4.010
+     - 3.962
+   * - Code error of one range-0 conversion at 1.5 periods (tac), LSB
+     - 13
+     - 14
+     - 15
+   * - INL, range 0, end-of-charge voltage (inl), LSB
+     - 0.048
+     - 0.101
+     - 0.025
+   * - Held-voltage gain, range 0 (inl), mV/ns
+     - 38.4
+     - 42.2
+     - 34.7
+   * - Conversion time at 2T, range 0 (conv), us
+     - 1.749
+     - 1.753
+     - 1.766
+   * - Conversion time at 2T, range 1 (conv), us
+     - 6.878
+     - 6.824
+     - 6.980
+   * - Trigger to the first edge that accepts the next trigger, 2T, range 0, us
+     - 1.79
+     - 1.80
+     - 1.81
+   * - Trigger to the first edge that accepts the next trigger, 2T, range 1, us
+     - 7.05
+     - 7.00
+     - 7.16
+   * - valid and code after the clock edge (tac), ps
+     - 167
+     - 194
+     - 150
+   * - Range-0 power (tac), mW
+     - 0.231
+     - 0.204
+     - 0.257
+   * - Model less transistors, worst of eight (model), LSB
+     - 0
+     - 1
+     - 1
+
+The codes are those of the conv bench, which converts range 1 first and range 0 right after the
+range settle. The gain and offset are not trimmed, so the code at a given interval moves by a few
+LSB with the corner, while the INL stays within 0.11 LSB.
+
+Power
+~~~~~
+
+The analog channel takes 0.231 mW in range 0 at tt, 1.8 V and 27 C (row power; 0.204 mW at
+ss_cold and 0.257 mW at ff_hot), averaged over the vdd current from the trigger to valid of one
+conversion at 1.5 periods, kit cells and output buffers included. In range 1 it takes 0.232 mW at
+tt (``signoff sim signoff/tac.toml tac --corner tt --at range_select=1`` on commit 3542f4e).
+
+Curves
+~~~~~~
+
+.. figure:: plots/transfer.png
+
+   Codes of the four full conversions of each range at the three corners, against the ideal
+   t/LSB - 64 (conv bench).
+
+.. figure:: plots/inl.png
+
+   INL of the held voltage over the 16 phases of range 0, gain and offset fitted (inl bench,
+   extracted core).
+
+.. figure:: plots/model.png
+
+   Model code less transistor code at the eight intervals, three corners (model bench).
+
+.. figure:: plots/tac_core_layout.png
+
+   The drawn core, 122.9 by 118.1 um: the charge array at the top, the device rows of the source,
+   steering pair and discharge switches below it, and the discharge array and the 2x2 MIM
+   capacitor at the bottom, each in its own guard ring.
+
+The curves are drawn by ``python3 -m tac.plots`` from the run folders of that run, and the layout
+by ``layout/tac_core.py --png``. The transfer curve shows the untrimmed offset of about 13 to 15
+codes over t/LSB - 64, the same at every corner within 3 codes.
+
+Not characterised
+-----------------
+
+Only 8 uA on ibias, the three corners above and, for one row, ss_cold at 70 C were simulated. The
+crossed corners (slow and cold at the low supply against fast and hot, and the passives against the
+transistors) have not been run. Supply noise and substrate coupling from the SPAD matrix are not
+covered by any bench. The window bench steps a trigger across a clock edge in 10 ps steps, and no
+bench resolves the window's behaviour between those steps. The noise figure is an estimate from
+.noise, because ngspice has no periodic noise analysis and its devices are silent in a transient.

@@ -1,0 +1,87 @@
+# Design of the channel
+
+## Blocks
+
+Each block is a hand-written SPICE subcircuit in spice/, with the reason for each size beside the
+device. tac_core is the drawn block: it holds tac_isrc, tac_steer, tac_cap and tac_idis, and
+layout/tac_core.py draws it. tac_channel is the hierarchy file that the channel benches include.
+
+| Block | Contents |
+|---|---|
+| tac_bias | 8 uA input diode, pbias diode at half a charge unit with 13 pF of MOS capacitance, vxref from a poly resistor, nbias for the comparator, a 0.5 uA discharge reference (ndis) into four unit stacks, vcasn |
+| tac_isrc | four separate 50/2.8 PMOS units of 16 uA, drain switches that dump three units to vss in range 1, one 40/0.5 lvt cascode regulated to vxref by a follower-shifted PMOS amplifier |
+| tac_steer | hvt 20/0.3 PMOS pair with make-before-break drivers, lvt replica diode (300/1) |
+| tac_cap | four 14x14 um cap_mim_m3_1 units (1.62 pF), NMOS reset switch to the replica |
+| tac_idis | four 125 nA units, each four 4.8/13.5 NMOS in series (259 um2) under its own weak-inversion cascode, dump cascodes and NMOS dump switches for range 1, minimum NMOS steering pair |
+| tac_comp | two-stage comparator with an lvt PMOS pair, second stage centred on the first-stage mirror, kit inverter on the output |
+| tac_window | trigger flip-flop, FF1 on a replica of its clock-to-output path, FF2 on the clock, clock gate, reset request, all sky130_fd_sc_hd cells |
+| tac_ctrl | rtl/tac_ctrl.sv in ngspice through d_cosim, one bridge card with levels from vdd, kit buffers on the outputs |
+
+The range switches keep every unit of both sources biased and dump the unused ones at their drains,
+so a change of range does not disturb pbias or the discharge bias. The discharge units keep their
+drains at the same level in both ranges, so only dout swings when the ramp starts, with the same
+capacitance in both ranges. The regulation loop of the charge source leaves tac_core on two pins
+(vgc_amp and vgc) that tac_channel joins, so the stability bench can break it on the extracted
+layout too.
+
+The steering pair is high-threshold, so the switch that carries the charge current stays saturated
+up to the ramp top at every corner and src sits flat at 1.24 to 1.33 V. At the ss_cold ramp top src
+is 0.097 V under x, less than the 0.15 V aimed at, so the cascode runs in triode there and the
+saturated switch cascodes the units (failures.rst).
+
+## Conversion control
+
+The control (rtl/tac_ctrl.sv) is synthesisable SystemVerilog. It sequences the charge, hold and
+ramp of one conversion, counts clock edges during the ramp and drives the reset request of the
+window. In ngspice it runs through d_cosim with Verilator. Its ports, states and rules, its
+self-checking bench around the model and its OpenROAD flow are described in control.rst.
+
+## Benches
+
+Each bench is a plain ngspice deck in benches/. Python in tac/ measures what the decks write
+(`python3 -m tac.post BENCH`, run by signoff after each run). Every code is judged against the
+specification's interval, from the trigger to the second rising clock edge after it. The channel
+benches share benches/channel_fixture.spice (supply, bias current, the channel and its pin loads).
+
+| Bench | Prints |
+|---|---|
+| tac | code, interval_ns, code_error, tconv_us, power_mw |
+| inl | inl_lsb over 16 phases of range 0, gain and held voltages |
+| conv | four codes a range, code_step_min, slope_ratio, and tconv_r0_us and tconv_r1_us at the full scale of 2T, fitted from the four conversion times (range 1 first, then range 0 right after the range settle) |
+| noise | sigma_t_ps, an estimate from .noise (ngspice has no periodic noise analysis), with each source and the flicker limit it uses; the comparator's reference is the replica itself |
+| stab | pm_deg, the worst of both ranges with the capacitor held at the replica and at the replica plus the corner's full-scale ramp |
+| startup | settle_us after a 1 us supply ramp, with the capacitor held mid-ramp |
+| window | decision band and boundary as the trigger steps across an edge in 10 ps steps, with the core as the load of chg |
+| idis | discharge current over the real ramp in both ranges, its sag, and the ratio of the ranges against 4 |
+| steer | droop_pct, the charge current at the corner's ramp top against the start of the measured half, from the slope of the capacitor, and the charge delivered in the end-of-charge crossing at T and 2T |
+| rampstart | held voltage lost at the start of the ramp, at two levels in each range, and how that loss grows with the level in each range |
+| settle | the first range-0 code after a change from range 1 against a settled code at the same interval |
+| discard | what a trigger in the first cycle after arming leaves (stops, valid pulses) and the code of the next normal conversion |
+| abort | rst_n asserted in the middle of the ramp: valid pulses of the aborted conversion, the capacitor against the replica before the next charge, and the next conversion's code |
+| model | a command bench (`python3 -m tac.model`): the capacitance, the charge path at two intervals a range (charge current, chg width beyond the interval, held pedestal), the ramp start and ramp at two levels a range (loss, discharge current, dis delay), the comparator's trip delay on each range's own slope (comp_ramp deck), the four full conversions of each range on transistors, then the model (model/tac_model.sv) in Icarus at the same intervals and over 8192 stratified random range-0 intervals; prints error_lsb, dnl_lsb, the sixteen codes and every parameter |
+| ctrl | a command bench (`python3 -m tac.ctrl`): benches/ctrl_tb.sv, the control around the model in Icarus, prints failures and reset_unknowns (doc/control.rst) |
+| flow | a command bench (flow/run.sh): the control through the stock OpenROAD flow, prints setup_slack_ns, hold_slack_ns and drc_violations |
+| core | inl_lsb of the drawn core alone from 16 charge times over T to 2T in range 0 (signoff/tac_core.toml) |
+
+Kit standard cells are simulated from the kit's own transistor netlists, which carry no junction
+areas. tac_core is simulated from its extracted layout (capacitance only). Every other device of
+the project's own blocks has its areas and perimeters, and the nets between blocks carry estimated
+wire loads in tac_channel.
+
+## Layout
+
+layout/tac_core.py draws tac_core with klayout.db (`make layout`). The four charge units are split
+into 16 fingers of 12.5/2.8 in one common-centroid row (11223344 44332211) with dummies at both
+ends, so the range-1 unit shares the centroid of all four. The sixteen discharge devices sit in four
+columns with each unit's four devices placed point-symmetric about the centre, with dummies at both
+ends. The steering pair and its drivers are drawn mirror-symmetric, and the four MIM units sit in a
+2x2 array with the top plate on cap. Every device array and row has its own guard ring, and every
+port is labelled on metal in the top cell.
+
+The core measures 122.9 by 118.1 um (14,505 um2, signoff's tac_core.area_um2) and its extraction
+carries 840 fF of wiring capacitance (tac_core.wiring_fF), both from the clean-clone CI run of 3542f4e. The discharge
+array takes four columns of four-device unit stacks with a substrate tap down each channel between
+them.
+
+![tac_core layout](plots/tac_core_layout.png)
+
