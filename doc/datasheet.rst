@@ -529,11 +529,11 @@ Per corner
      - 6.878
      - 6.824
      - 6.980
-   * - Trigger to the first edge that accepts the next trigger, 2T, range 0, us
+   * - Trigger to the first edge that accepts the next trigger, 2T, range 0 (conv time plus seven periods), us
      - 1.79
      - 1.80
      - 1.81
-   * - Trigger to the first edge that accepts the next trigger, 2T, range 1, us
+   * - Trigger to the first edge that accepts the next trigger, 2T, range 1 (conv time plus seven periods), us
      - 7.05
      - 7.00
      - 7.16
