@@ -234,3 +234,26 @@ takes the discharge current from the steady slope over 40 to 90% of the long ram
 each level as the held level less that current over the time to the crossing. On the same run's
 files this gives codes within one count of the transistors at the three corners, and the clean-clone
 run of 3542f4e reads 0, 1 and 1 LSB at tt, ss_cold and ff_hot.
+
+Charge current drooped at the fs crossing
+-----------------------------------------
+At the kit's fs corner (slow NMOS, fast PMOS), 1.62 V and low passives, the steer bench on the
+extracted core read 0.59% of droop at 0 C and 1.45% at 70 C against the 0.5% of the charge_droop row
+(``make crossed``, doc/corners.rst). The lvt replica follows the slow NMOS up to 0.47 V at 70 C and the
+hvt switch's threshold follows the fast PMOS down to about 1.0 V, so the 1.0 V ramp top reaches the
+edge of the switch's saturation, src follows the capacitor up by 12 mV, and charging src and x takes
+the missing current. Three resized pairs were run on the schematic core, steer bench, at fs_cold_lv
+and at ss_cold, both at 70 C, in copies of the project; the drawn 20/0.3 pair reads 1.64% and 0.39%
+there:
+
+- 24/0.35: 1.38% and 0.39%, with the step at the charge start growing from -1.1% to -2.0%;
+- 30/0.4: 1.32% and 0.48%, start step -3.7%;
+- 40/0.5: 1.46% and 0.99%, start step -5.7%.
+
+A longer switch raises its threshold (about 40 mV at L = 0.5 in a probe at fs and 70 C), but it must
+be wider for the same current, which adds capacitance on src and on the capacitor and raises src
+toward x, so ss_cold loses what fs gains. The pair stays 20/0.3. A replica 30 to 50 mV lower would
+clear the switch at fs but take the ff_hot range-1 replica (0.354 V at 1.62 V) to the 0.30 V that the
+discharge stack needs. No row of the
+specification moves at that corner (INL 0.11 LSB, slope ratio 3.97), and the miss stays listed as
+crossed_fs_droop.

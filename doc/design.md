@@ -63,6 +63,9 @@ benches share benches/channel_fixture.spice (supply, bias current, the channel a
 | flow | a command bench (flow/run.sh): the control through the stock OpenROAD flow, prints setup_slack_ns, hold_slack_ns and drc_violations |
 | core | inl_lsb of the drawn core alone from 16 charge times over T to 2T in range 0 (signoff/tac_core.toml) |
 
+CI runs these benches at the three locked corners. `make crossed` runs the block benches once more
+at eight crossed corners from corners/crossed.toml, outside CI, and doc/corners.rst gives the result.
+
 Kit standard cells are simulated from the kit's own transistor netlists, which carry no junction
 areas. tac_core is simulated from its extracted layout (capacitance only). Every other device of
 the project's own blocks has its areas and perimeters, and the nets between blocks carry estimated
