@@ -112,9 +112,10 @@ a pulse of 0.36 ns in the kit's slow 1.60 V library, and the benches use pulses 
 Beyond the three corners of the table below, each block's shortest bench ran once at eight crossed
 corners: slow and fast transistors at the other end of the supply or temperature range, against the
 other passive corner, and the kit's skewed sf and fs (doc/corners.rst, ``make crossed``). Every row
-held there except one: at fs (slow NMOS, fast PMOS), 1.62 V and low passives, the charge current
-droops 0.59% at 0 C and 1.45% at 70 C at the very top of a full-scale charge. At that corner the INL
-is still 0.11 LSB and the codes and slope ratio hold, so no figure of this datasheet moves.
+that applies beyond the typical corner held there except one: at fs (slow NMOS, fast PMOS), 1.62 V
+and low passives, the charge current droops 0.59% at 0 C and 1.45% at 70 C at the very top of a
+full-scale charge. At that corner the inl and conv benches still read an INL of 0.11 LSB at most,
+increasing codes and a slope ratio of 3.96 to 3.97, so no row of this datasheet is missed there.
 
 Conversion timing
 -----------------
