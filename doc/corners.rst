@@ -14,8 +14,7 @@ What ran
 
 ``make crossed`` on 2026-12-20, with the circuits and layout of commit 9ac81e0, which the commit
 that adds this page leaves as they are; it took 19 minutes on 8 cores, 119 CPU minutes. The core is
-the one CI draws and extracts; the other
-blocks are their schematics, as in CI. It runs ``signoff sim corners/crossed.toml`` with the benches
+the one CI draws and extracts; the other blocks are their schematics, as in CI. It runs ``signoff sim corners/crossed.toml`` with the benches
 below at the eight corners of corners/crossed.toml, which includes signoff/tac.toml and adds those
 corners, and then the control's routed block at four more of the kit's cell libraries.
 
@@ -254,8 +253,8 @@ Every row holds at every crossing except the charge droop at fs_cold_lv, in bold
 28 LSB at ss_hot_lv is inside the 40 LSB of the function row. signoff sim holds each crossing to
 every row of its benches, so it also prints the function_typical row, whose 16 LSB the specification
 bounds at the typical corner alone, as missed at ss_hot_lv, ss_cold_cap_high and sf_cold_lv; with the
-charge droop, that makes ``make crossed`` exit with an error today. The window's decision band, the steps whose edge choice is not yet settled,
-stays at or under 40 ps, inside the 195 ps by which the benches' phases clear a clock edge. At
+charge droop, that makes ``make crossed`` exit with an error today. The window's decision band, the
+steps whose edge choice is not yet settled, stays at or under 40 ps, inside the 195 ps by which the benches' phases clear a clock edge. At
 fs_cold_lv the ramp start loses about 4 mV more in range 0 than at the other corners, the same at
 both levels, so it moves the offset and not the linearity (growth 0.012%); it was not examined
 further.
@@ -267,9 +266,10 @@ At the kit's fs corner, 1.62 V and low passives, the charge current at the ramp 
 that at the start of the measured half at 0 C and 1.45% under it at 70 C, against the 0.5% of the
 charge_droop row. The replica follows the slow NMOS up and the steering switch's threshold follows
 the fast PMOS down, so the 1.0 V ramp top (0.47 V of replica and 0.53 V on the low capacitance)
-reaches the edge of the switch's saturation. In a probe of the steer bench at 70 C (schematic core)
-src sits at 1.169 V and the switch's Vdsat is 0.196 V at the ramp top, so it saturates only up to
-0.973 V; src rises 12 mV over the ramp, and charging src and x takes the missing current.
+reaches the edge of the switch's saturation. In a probe deck made from the steer bench at fs and
+70 C (schematic core), src sits at 1.169 V and the switch's Vdsat is 0.196 V at the ramp top, so it
+saturates only up to 0.973 V; src rises 12 mV over the measured half, and charging src and x takes
+the missing current.
 
 Whether it reaches the specification was run at that corner, both ends of the temperature range
 (``signoff sim corners/crossed.toml inl conv --corner fs_cold_lv --at temp=0,70 --samples 0``, same
@@ -297,9 +297,10 @@ commit):
      - 3.971
      - 1.737 / 6.853 us
 
-So no row of the specification moves: the droop is confined to the last nanoseconds of a full-scale
-charge, under the measured intervals' top. Three resized steering pairs did not mend it (doc/failures.rst),
-and the miss stays listed in signoff/pending as crossed_fs_droop.
+So no row of the specification is missed there: the droop sits in the last nanoseconds of a
+full-scale charge and moves the held voltage of the top intervals by a fraction of an LSB. Three
+resized steering pairs did not mend it (doc/failures.rst), and the miss stays listed in
+signoff/pending as crossed_fs_droop.
 
 The control at more libraries
 -----------------------------
