@@ -42,23 +42,13 @@ CROSSED := ss_cold_hv,ss_hot_lv,ss_cold_cap_high,ff_hot_lv,ff_hot_lv_cap_low,ff_
 CROSSED_BENCHES := stab startup steer idis tac window rampstart noise
 # the control's routed block at the kit's libraries that the flow's two corners leave out
 CROSSED_LIBS := ss_100C_1v60 ff_100C_1v65 ff_n40C_1v65 tt_100C_1v80
-LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
-# a missed row fails the target, after the flow part has run too
+# a missed row or a negative slack fails the target, after the other part has run too
 crossed: cosim gds
 	@status=0; \
 	signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 --out build/crossed || status=$$?; \
-	flow/run.sh build/flow-crossed || exit 1; \
-	for lib in $(CROSSED_LIBS); do \
-	  RESULTS_DIR=$(CURDIR)/build/flow-crossed/results/sky130hd/tac_ctrl/base STA_CORNER=$$lib \
-	    STA_LIBERTY=$(LIBERTY_DIR)/sky130_fd_sc_hd__$$lib.lib TAC_CTRL_SDC=$(CURDIR)/flow/constraint.sdc \
-	    openroad -no_init -no_splash -threads 1 -exit flow/sta.tcl > build/flow-crossed/sta_$$lib.rpt 2>&1 \
-	    || { echo "crossed: OpenSTA failed at $$lib, see build/flow-crossed/sta_$$lib.rpt"; exit 1; }; \
-	  slacks=$$(grep -E '^(setup|hold)_slack_ns = ' build/flow-crossed/sta_$$lib.rpt | tr '\n' ' '); \
-	  [ -n "$$slacks" ] || { echo "crossed: no slack in build/flow-crossed/sta_$$lib.rpt"; exit 1; }; \
-	  echo "crossed: $$lib $$slacks"; \
-	done; \
 	[ $$status -eq 0 ] || echo "crossed: signoff sim missed rows at the crossed corners (listed above)"; \
+	flow/run.sh build/flow-crossed $(CROSSED_LIBS) || status=1; \
 	exit $$status
 
 test: cosim

@@ -136,4 +136,7 @@ at 160 MHz with a 5% derate, repaired at the slow (ss, -40 C, 1.60 V) and fast (
 libraries. It then times the routed block in one OpenSTA session per corner and prints the worst
 setup and hold slack and the violations left after detailed routing. The cold libraries are used
 because at 1.60 V the cells are slower cold than hot, and because hold is tightest cold at 1.95 V.
-The kit has no library at 1.98 V, the top of the channel's supply range.
+The kit has no library at 1.98 V, the top of the channel's supply range. Library names given after the work
+folder (``flow/run.sh WORK ss_100C_1v60 ...``) are timed after those two and logged; they add no
+figure, and a negative slack at one of them fails the script. ``make crossed`` uses this for four
+more libraries (doc/corners.rst).

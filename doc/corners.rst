@@ -307,8 +307,12 @@ The control at more libraries
 
 The flow times the routed control at ss_n40C_1v60 and ff_n40C_1v95, which enclose the channel's
 supply and temperature ranges except that the kit's fastest library is at 1.95 V. ``make crossed``
-routes it again into build/flow-crossed and times it at four libraries those two leave out, with the
-same derate and constraints (flow/sta.tcl):
+runs ``flow/run.sh build/flow-crossed`` with four libraries those two leave out. The script times
+them after its own two, in the same way (flow/sta.tcl, same derate and constraints); they give no
+figure, and a negative slack at any of them fails it. The slacks below come from the first
+``make crossed`` run, which timed the libraries in a loop of its own; ``flow/run.sh build/flow-crossed
+ss_100C_1v60 ff_100C_1v65 ff_n40C_1v65 tt_100C_1v80``, the command the target now runs, gave the
+same slacks to 0.1 ps:
 
 .. list-table::
    :header-rows: 1

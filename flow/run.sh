@@ -2,12 +2,16 @@
 # Conversion control through the stock flow
 set -euo pipefail
 
-if [ $# -ne 1 ]; then
-  echo "usage: flow/run.sh WORK_FOLDER" >&2
+# Each LIBRARY, a corner of the kit's sky130_fd_sc_hd libraries such as ss_100C_1v60, is timed after
+# the flow's own slow and fast corners; it gives no figure, and a negative slack there fails the script
+if [ $# -lt 1 ]; then
+  echo "usage: flow/run.sh WORK_FOLDER [LIBRARY ...]" >&2
   exit 2
 fi
 project=$(cd "$(dirname "$0")/.." && pwd)
 work=$(realpath -m "$1")
+shift
+libraries=("$@")
 
 # Check the tools
 for tool in make time openroad yosys klayout python3; do
@@ -38,6 +42,12 @@ setting() {
   echo "$value"
 }
 
+# Check the further libraries before routing
+library_dir="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib"
+for library in "${libraries[@]}"; do
+  [ -f "$library_dir/sky130_fd_sc_hd__$library.lib" ] || { echo "flow: the kit has no sky130_fd_sc_hd__$library.lib" >&2; exit 1; }
+done
+
 # Start from empty folders
 rm -rf "$work"/{logs,objects,reports,results} "$work"/sta_*.rpt "$work"/flow.log
 
@@ -57,8 +67,9 @@ echo "flow: routed in $(( $(date +%s) - start )) s" >&2
 results=$(setting RESULTS_DIR)
 sdc=$(setting TAC_CTRL_SDC)
 drc="$(setting REPORTS_DIR)/5_route_drc.rpt"
-for corner in slow fast; do
-  liberty=$(setting "${corner^^}_LIB_FILES")
+time_at() {
+  local corner=$1 liberty=$2
+  [ -f "$liberty" ] || { echo "flow: $liberty is missing" >&2; exit 1; }
   echo "flow: OpenSTA at the $corner corner ($(basename "$liberty"))" >&2
   if ! RESULTS_DIR="$results" STA_CORNER="$corner" STA_LIBERTY="$liberty" TAC_CTRL_SDC="$sdc" \
       openroad -no_init -no_splash -threads 1 -exit "$project/flow/sta.tcl" >"$work/sta_$corner.rpt" 2>&1; then
@@ -66,9 +77,15 @@ for corner in slow fast; do
     echo "flow: OpenSTA failed at the $corner corner" >&2
     exit 1
   fi
+}
+for corner in slow fast; do
+  time_at "$corner" "$(setting "${corner^^}_LIB_FILES")"
+done
+for library in "${libraries[@]}"; do
+  time_at "$library" "$library_dir/sky130_fd_sc_hd__$library.lib"
 done
 echo "flow: done in $(( $(date +%s) - start )) s" >&2
 
 # Print the worst slack of the two corners and the violations left by the detailed router
 cd "$project"
-python3 -m tac.flow "$work" "$drc"
+python3 -m tac.flow "$work" "$drc" "${libraries[@]}"

@@ -104,13 +104,27 @@ def count_violations(path):
     return count
 
 
-def figures(folder, drc_report, log):
+def figures(folder, drc_report, log, libraries=()):
+    """The worst slacks of the flow's two corners, and the routing violations
+
+    Each of libraries, a further corner timed into sta_LIBRARY.rpt, is logged and gives no figure,
+    but a negative slack there is an error.
+    """
     folder = Path(folder)
     reports = {}
     for corner in CORNERS:
         reports[corner] = read_slacks(folder / f"sta_{corner}.rpt", corner)
         log(f"{corner}: setup {reports[corner]['setup_slack_ns']:.4f} ns, "
             f"hold {reports[corner]['hold_slack_ns']:.4f} ns")
+    negative = []
+    for library in libraries:
+        if library in CORNERS:
+            raise MeasurementError(f"{library} is one of the flow's own corners")
+        slacks = read_slacks(folder / f"sta_{library}.rpt", library)
+        log(f"{library}: setup {slacks['setup_slack_ns']:.4f} ns, hold {slacks['hold_slack_ns']:.4f} ns")
+        negative += [f"{library} {name} {value:.4f}" for name, value in slacks.items() if value < 0]
+    if negative:
+        raise MeasurementError(f"negative slack at a further library: {', '.join(negative)}")
     worst = worst_slacks(reports)
     violations = count_violations(drc_report)
     log(f"{violations} violations after detailed routing")
@@ -123,15 +137,15 @@ def figures(folder, drc_report, log):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 2:
-        print("usage: python3 -m tac.flow WORK_FOLDER DRC_REPORT", file=sys.stderr)
+    if len(argv) < 2:
+        print("usage: python3 -m tac.flow WORK_FOLDER DRC_REPORT [LIBRARY ...]", file=sys.stderr)
         return 2
 
     def log(message):
         print(f"tac.flow: {message}", file=sys.stderr)
 
     try:
-        results = figures(argv[0], argv[1], log)
+        results = figures(argv[0], argv[1], log, argv[2:])
     except MeasurementError as error:
         print(f"tac.flow: error: {error}", file=sys.stderr)
         return 1

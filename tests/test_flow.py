@@ -126,3 +126,43 @@ def test_main_fails_without_reports(tmp_path, capsys):
     assert flow.main([str(tmp_path), str(tmp_path / "5_route_drc.rpt")]) == 1
     assert capsys.readouterr().out == ""
     assert flow.main([str(tmp_path)]) == 2
+
+
+def library_report(tmp_path, library, setup="0.5038"):
+    # The slow report, relabelled as a further library, with its worst setup path moved to setup
+    text = SLOW.read_text().replace("corner slow:", f"corner {library}:")
+    text = text.replace("0.5038   slack (MET)", f"{setup}   slack ({'MET' if float(setup) >= 0 else 'VIOLATED'})")
+    text = text.replace("setup_slack_ns = 0.5038", f"setup_slack_ns = {setup}")
+    (tmp_path / f"sta_{library}.rpt").write_text(text)
+
+
+def test_further_library_is_logged_and_gives_no_figure(tmp_path):
+    folder = run_folder(tmp_path)
+    library_report(tmp_path, "ss_100C_1v60", "0.1000")
+    messages = []
+    figures = flow.figures(folder, CASES / "flow_drc.rpt", messages.append, ["ss_100C_1v60"])
+    assert figures == [("setup_slack_ns", 0.5038), ("hold_slack_ns", 0.2077), ("drc_violations", 3)]
+    assert "ss_100C_1v60: setup 0.1000 ns, hold 0.6920 ns" in messages
+
+
+def test_negative_slack_at_further_library_raises(tmp_path, capsys):
+    folder = run_folder(tmp_path)
+    library_report(tmp_path, "ss_100C_1v60")
+    library_report(tmp_path, "ff_100C_1v65", "-0.0200")
+    with pytest.raises(MeasurementError, match="ff_100C_1v65 setup_slack_ns -0.0200"):
+        flow.figures(folder, CASES / "flow_drc.rpt", lambda message: None, ["ss_100C_1v60", "ff_100C_1v65"])
+    assert flow.main([str(folder), str(CASES / "flow_drc.rpt"), "ss_100C_1v60", "ff_100C_1v65"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def test_further_library_must_be_its_own_report(tmp_path):
+    folder = run_folder(tmp_path)
+    with pytest.raises(MeasurementError, match="not found"):
+        flow.figures(folder, CASES / "flow_drc.rpt", lambda message: None, ["tt_100C_1v80"])
+    with pytest.raises(MeasurementError, match="flow's own corners"):
+        flow.figures(folder, CASES / "flow_drc.rpt", lambda message: None, ["slow"])
+    # a report of another library under this library's name
+    library_report(tmp_path, "ss_100C_1v60")
+    (tmp_path / "sta_tt_100C_1v80.rpt").write_text((tmp_path / "sta_ss_100C_1v60.rpt").read_text())
+    with pytest.raises(MeasurementError, match="not a report of the tt_100C_1v80 corner"):
+        flow.figures(folder, CASES / "flow_drc.rpt", lambda message: None, ["tt_100C_1v80"])
