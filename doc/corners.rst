@@ -14,9 +14,10 @@ What ran
 
 ``make crossed`` on 2026-12-20, with the circuits and layout of commit 9ac81e0, which the commit
 that adds this page leaves as they are; it took 19 minutes on 8 cores, 119 CPU minutes. The core is
-the one CI draws and extracts; the other blocks are their schematics, as in CI. It runs ``signoff sim corners/crossed.toml`` with the benches
-below at the eight corners of corners/crossed.toml, which includes signoff/tac.toml and adds those
-corners, and then the control's routed block at four more of the kit's cell libraries.
+the one CI draws and extracts; the other blocks are their schematics, as in CI. It runs
+``signoff sim corners/crossed.toml`` with the benches below at the eight corners of
+corners/crossed.toml, which includes signoff/tac.toml and adds those corners, and then times the
+control's routed block at four more of the kit's cell libraries.
 
 .. list-table::
    :header-rows: 1

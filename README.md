@@ -131,7 +131,7 @@ Other targets:
 | `make tac CORNER=ss TEMP=0 RANGE=0` | One conversion at another corner (tt, ss or ff), temperature and range |
 | `make model CORNER=ss` | The model bench at one corner: its block benches, the eight transistor conversions and the model at the same intervals, then the eight codes side by side |
 | `make flow` | The control through the stock OpenROAD flow into build/flow, timed at the slow and fast corners |
-| `make crossed` | Each block's shortest bench once at eight crossed corners, and the routed control at four more cell libraries, outside CI (doc/corners.rst); it fails while a row is missed there, which it does today (function_typical, bounded at tt alone, and the charge droop at fs) |
+| `make crossed` | Each block's shortest bench once at eight crossed corners, and the routed control at four more cell libraries, outside CI (doc/corners.rst); it fails while a row is missed or a slack is negative there, and a row is missed today (function_typical, bounded at tt alone, and the charge droop at fs) |
 | `make sweep RANGE=1` | The end-of-charge voltage at 16 trigger phases with its INL, then the four full conversions of each range with their codes and conversion times |
 | `make layout` | Draws tac_core into build/gds/tac_core.gds with layout/tac_core.py, then runs signoff's DRC and LVS on it |
 | `make gds` | Only draws the core |
