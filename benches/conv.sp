@@ -49,9 +49,10 @@ Vrst rst_src 0 pwl(0 0 {1.5*period_slow} 0 {1.5*period_slow + 100p} {vdd})
 Rrst rst_src rst_n 1k
 
 .save v(trig) v(clk) v(valid) v(rng) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-* Looser tolerances for this long run, checked against the landed ones in doc/simulation.rst
-.option reltol=1e-3
-.tran 1n {stop_time}
+* Looser tolerances for this long run, checked against the landed ones in doc/simulation.rst.
+* Between clock edges the step may grow to 4 ns, so a range-1 ramp period takes about 30 points.
+.option reltol=1e-3 klu
+.tran 4n {stop_time}
 
 .control
 * XSPICE devices cut trtol to 1, so give the default of 7 back

@@ -26,9 +26,9 @@ Btrig trig_src 0 v = time < {cutoff_time} ? v(arm_late) : v(last)
 Rtrig trig_src trig 1k
 
 .save v(trig) v(clk) v(valid) v(xdut.stop) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-* looser tolerances, checked against the landed ones in doc/simulation.rst
-.option reltol=1e-3
-.tran 0.5n {stop_time}
+* looser tolerances and a 1.5 ns step cap, checked against the landed ones in doc/simulation.rst
+.option reltol=1e-3 klu
+.tran 1.5n {stop_time}
 
 .control
 * XSPICE devices cut trtol to 1, so give the default of 7 back

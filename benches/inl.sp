@@ -18,6 +18,8 @@ Vrst rst_src 0 pwl(0 0 {1.5*period} 0 {1.5*period + 100p} {vdd})
 Rrst rst_src rst_n 1k
 
 .save v(trig) v(clk) v(xdut.cap) v(xdut.rep)
+* KLU factors the channel's matrix faster than the default solver, on the same time points
+.option klu
 
 .control
 * XSPICE devices cut trtol to 1, so give the default of 7 back. reltol stays at

@@ -31,9 +31,9 @@ Vrst rst_src 0 pwl(0 0 {1.5*period} 0 {1.5*period + 100p} {vdd})
 Rrst rst_src rst_n 1k
 
 .save v(trig) v(clk) v(valid) v(rng) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7)
-* Looser tolerances for this long run, as in conv
-.option reltol=1e-3
-.tran 1n {stop_time}
+* Looser tolerances and step cap for this long run, as in conv
+.option reltol=1e-3 klu
+.tran 4n {stop_time}
 
 .control
 * XSPICE devices cut trtol to 1, so give the default of 7 back

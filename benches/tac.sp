@@ -17,9 +17,9 @@ Vrst rst_src 0 pwl(0 0 20n 0 20.1n {vdd})
 Rrst rst_src rst_n 1k
 
 .save v(trig) v(clk) v(valid) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) i(vdd)
-* looser tolerances, checked against the landed ones in doc/simulation.rst
-.option reltol=1e-3
-.tran 0.5n {stop_time}
+* looser tolerances and a 1.5 ns step cap, checked against the landed ones in doc/simulation.rst
+.option reltol=1e-3 klu
+.tran 1.5n {stop_time}
 
 .control
 * XSPICE devices cut trtol to 1, so give the default of 7 back

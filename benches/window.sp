@@ -38,6 +38,9 @@ cw_chg_b chg_b 0 10f
 cw_rstcap rstcap 0 5f
 cstop stop 0 5f
 
+* KLU factors the matrix faster than the default solver, on the same time points
+.option klu
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -18,25 +18,16 @@ alogic [d_clk d_rst_n d_rng d_stop d_trip]
 + tac_ctrl_logic
 
 * Output bridge
+* The code and valid pins are driven by the bridge itself, because they feed no analog block. Kit
+* buffers on them cost an eighth of every device evaluation of a channel bench.
 aout [d_dis d_arm d_rst_req d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0 d_valid]
-+ [b_dis b_arm b_rst_req b_code7 b_code6 b_code5 b_code4 b_code3 b_code2 b_code1 b_code0 b_valid]
++ [b_dis b_arm b_rst_req code7 code6 code5 code4 code3 code2 code1 code0 valid]
 + tac_ctrl_out
 
 * Switch drivers
 xdis     b_dis     vss vss vdd vdd dis     sky130_fd_sc_hd__buf_2  $ drives the discharge steering gates
 xarm     b_arm     vss vss vdd vdd arm     sky130_fd_sc_hd__buf_2  $ one flip-flop D input in the window
 xrst_req b_rst_req vss vss vdd vdd rst_req sky130_fd_sc_hd__buf_2  $ the window's reset gate
-
-* Output drivers
-xcode0 b_code0 vss vss vdd vdd code0 sky130_fd_sc_hd__buf_2
-xcode1 b_code1 vss vss vdd vdd code1 sky130_fd_sc_hd__buf_2
-xcode2 b_code2 vss vss vdd vdd code2 sky130_fd_sc_hd__buf_2
-xcode3 b_code3 vss vss vdd vdd code3 sky130_fd_sc_hd__buf_2
-xcode4 b_code4 vss vss vdd vdd code4 sky130_fd_sc_hd__buf_2
-xcode5 b_code5 vss vss vdd vdd code5 sky130_fd_sc_hd__buf_2
-xcode6 b_code6 vss vss vdd vdd code6 sky130_fd_sc_hd__buf_2
-xcode7 b_code7 vss vss vdd vdd code7 sky130_fd_sc_hd__buf_2
-xvalid b_valid vss vss vdd vdd valid sky130_fd_sc_hd__buf_2
 
 * Bridge levels follow vdd, because the XSPICE defaults (2.0 V input high,
 * 1.0 V output high, 1 ns delays) would hang the logic at the supply corners.
