@@ -1,7 +1,6 @@
 # Datasheet plots
-# Generator of doc/plots/transfer.png, inl.png and model.png, from the run folders of one
-# `signoff run signoff/tac.toml` (build/signoff/tac/spec/BENCH/CORNER)
 
+import math
 import sys
 from pathlib import Path
 
@@ -13,38 +12,54 @@ import matplotlib.pyplot as plt
 
 from tac import codes, fits, interval
 from tac.model import transistor_codes
-from tac.post import CODE_COLUMNS, HOLD_SAMPLE
+from tac.post import CODE_COLUMNS, CONVERSIONS_PER_RANGE, HOLD_SAMPLE
 from tac.waves import MeasurementError, crossings, read_wrdata, value_at
 
 CORNERS = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98}
 STYLES = {"tt": "o-", "ss_cold": "s--", "ff_hot": "^:"}
+RANGES = (0, 1)
+PERIODS_NS = {0: 6.25, 1: 25.0}
 INL_PHASES = 16
+MODEL_HEADER = "range,interval_ns,transistor,model"
+SETTLE_AFTER_VALID = 1e-9
 OUTPUT = Path("doc/plots")
 
 
 def corner_folders(spec, bench):
-    found = {corner: spec / bench / corner for corner in CORNERS if (spec / bench / corner).is_dir()}
-    if not found:
-        raise MeasurementError(f"no {bench} run folder under {spec}")
-    return found
+    # Every corner must be there, because a curve left out of a plot is easy to miss
+    missing = [corner for corner in CORNERS if not (spec / bench / corner).is_dir()]
+    if missing:
+        raise MeasurementError(f"{spec / bench} has no run folder for {', '.join(missing)}")
+    return {corner: spec / bench / corner for corner in CORNERS}
 
+
+# Curve data
 
 def conversions(folder, vdd):
     waves = read_wrdata(folder / "conv.dat", ["trig", "clk", "valid", "rng", *CODE_COLUMNS])
     triggers = interval.triggers(waves["time"], waves["trig"], vdd)
     ranges = [int(value_at(waves["time"], waves["rng"], trigger, "rng") >= vdd / 2) for trigger in triggers]
-    found = transistor_codes(waves, vdd, count=None)
-    return [(selected, length, code) for selected, (length, code) in zip(ranges, found)]
+    found = {selected: [] for selected in RANGES}
+    for selected, (length, code) in zip(ranges, transistor_codes(waves, vdd, count=None)):
+        found[selected].append((length, code))
+    for selected, points in found.items():
+        if len(points) != CONVERSIONS_PER_RANGE:
+            raise MeasurementError(f"{folder}/conv.dat has {len(points)} range-{selected} conversions, "
+                                   f"expected {CONVERSIONS_PER_RANGE}")
+    return {selected: sorted(points) for selected, points in found.items()}
 
 
 def inl_per_phase(folder, vdd):
     lengths, helds, periods = [], [], []
     for phase in range(INL_PHASES):
-        waves = read_wrdata(folder / f"inl_{phase:02d}.dat", ["trig", "clk", "cap", "rep"])
+        name = f"inl_{phase:02d}.dat"
+        waves = read_wrdata(folder / name, ["trig", "clk", "cap", "rep"])
         time = waves["time"]
-        trigger = interval.triggers(time, waves["trig"], vdd)[0]
+        trigger = interval.triggers(time, waves["trig"], vdd)
+        if trigger.size != 1:
+            raise MeasurementError(f"{folder}/{name}: trig rises {trigger.size} times, expected once")
         edges = interval.clock_edges(time, waves["clk"], vdd)
-        length, end, period = interval.spec_interval(edges, trigger)
+        length, end, period = interval.spec_interval(edges, trigger[0])
         lengths.append(length)
         helds.append(value_at(time, waves["cap"] - waves["rep"], end + HOLD_SAMPLE * period, "cap - rep"))
         periods.append(period)
@@ -52,17 +67,65 @@ def inl_per_phase(folder, vdd):
     return np.array(lengths), inl
 
 
-def plot_transfer(spec, run):
+def model_errors(folder):
+    path = folder / "model_codes.csv"
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != MODEL_HEADER:
+        raise MeasurementError(f"{path}: first line must be {MODEL_HEADER!r}")
+
+    # Model code less transistor code at each interval
+    found = {selected: [] for selected in RANGES}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            if len(fields) != 4:
+                raise ValueError
+            selected, length = int(fields[0]), float(fields[1])
+            transistor, model_code = int(fields[2]), int(fields[3])
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: {line!r} is not {MODEL_HEADER}") from None
+        if selected not in found or not math.isfinite(length):
+            raise MeasurementError(f"{path}:{number}: {line!r} is not {MODEL_HEADER}")
+        found[selected].append((length, model_code - transistor))
+    for selected, points in found.items():
+        if len(points) != CONVERSIONS_PER_RANGE:
+            raise MeasurementError(f"{path} has {len(points)} range-{selected} codes, "
+                                   f"expected {CONVERSIONS_PER_RANGE}")
+    return {selected: sorted(points) for selected, points in found.items()}
+
+
+def output_delays(folder, vdd):
+    # Delay of valid and of the last code bit to settle after the clock edge that set them
+    waves = read_wrdata(folder / "tac.dat", ["trig", "clk", "valid", *CODE_COLUMNS])
+    time = waves["time"]
+    trigger = interval.triggers(time, waves["trig"], vdd)[0]
+    edges = interval.clock_edges(time, waves["clk"], vdd)
+    rise, _ = codes.first_valid(codes.valid_pulses(time, waves["valid"], vdd), trigger)
+    before = edges[edges < rise]
+    if before.size == 0:
+        raise MeasurementError(f"{folder}/tac.dat: no clock edge before valid")
+    edge = before[-1]
+    moves = [moment for name in CODE_COLUMNS for direction in ("rise", "fall")
+             for moment in crossings(time, waves[name], vdd / 2, direction)
+             if edge < moment < rise + SETTLE_AFTER_VALID]
+    if not moves:
+        raise MeasurementError(f"{folder}/tac.dat: no code bit moves after the clock edge that raises valid")
+    return rise - edge, max(moves) - edge
+
+
+# Drawing
+
+def draw_transfer(transfer, run):
     figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.4))
-    for corner, folder in corner_folders(spec, "conv").items():
-        print(f"plot: transfer curve from {folder}")
-        found = conversions(folder, CORNERS[corner])
-        for selected, axis in zip((0, 1), axes):
-            points = sorted((length, code) for chosen, length, code in found if chosen == selected)
+    for corner, found in transfer.items():
+        for selected, axis in zip(RANGES, axes):
+            points = found[selected]
             axis.plot([length * 1e9 for length, _ in points], [code for _, code in points],
                       STYLES[corner], label=corner, markersize=4)
-    for selected, axis in zip((0, 1), axes):
-        period = 6.25 if selected == 0 else 25.0
+    for selected, axis in zip(RANGES, axes):
+        period = PERIODS_NS[selected]
         ideal = np.linspace(period, 2 * period, 3)
         axis.plot(ideal, ideal / period * interval.STRETCH - interval.PEDESTAL, "k-", linewidth=0.6,
                   label="t/LSB - 64")
@@ -73,15 +136,13 @@ def plot_transfer(spec, run):
     axes[0].legend(fontsize=7)
     figure.suptitle(f"Transfer curve, four full conversions a range, transistors ({run})", fontsize=8)
     figure.tight_layout()
-    return save(figure, "transfer.png")
+    return figure
 
 
-def plot_inl(spec, run):
+def draw_inl(inl, run):
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    for corner, folder in corner_folders(spec, "inl").items():
-        print(f"plot: INL from {folder}")
-        lengths, inl = inl_per_phase(folder, CORNERS[corner])
-        axis.plot(lengths * 1e9, inl, STYLES[corner], label=corner, markersize=4)
+    for corner, (lengths, values) in inl.items():
+        axis.plot(lengths * 1e9, values, STYLES[corner], label=corner, markersize=4)
     axis.axhline(0, color="k", linewidth=0.5)
     axis.set_xlabel("interval (ns)")
     axis.set_ylabel("INL (LSB)")
@@ -89,22 +150,17 @@ def plot_inl(spec, run):
     axis.legend(fontsize=7)
     figure.suptitle(f"INL of the end-of-charge voltage, range 0, extracted core ({run})", fontsize=8)
     figure.tight_layout()
-    return save(figure, "inl.png")
+    return figure
 
 
-def plot_model(spec, run):
+def draw_model(errors, run):
     figure, axes = plt.subplots(1, 2, figsize=(7.2, 3.4))
-    for corner, folder in corner_folders(spec, "model").items():
-        print(f"plot: model against transistors from {folder}")
-        rows = (folder / "model_codes.csv").read_text().splitlines()[1:]
-        if not rows:
-            raise MeasurementError(f"{folder}/model_codes.csv has no codes")
-        for selected, axis in zip((0, 1), axes):
-            points = [row.split(",") for row in rows if row.split(",")[0] == str(selected)]
-            lengths = [float(length) for _, length, _, _ in points]
-            errors = [int(model_code) - int(code) for _, _, code, model_code in points]
-            axis.plot(lengths, errors, STYLES[corner], label=corner, markersize=4)
-    for selected, axis in zip((0, 1), axes):
+    for corner, found in errors.items():
+        for selected, axis in zip(RANGES, axes):
+            points = found[selected]
+            axis.plot([length for length, _ in points], [error for _, error in points],
+                      STYLES[corner], label=corner, markersize=4)
+    for selected, axis in zip(RANGES, axes):
         axis.axhline(0, color="k", linewidth=0.5)
         axis.set_ylim(-1.5, 1.5)
         axis.set_title(f"range {selected}", fontsize=9)
@@ -114,24 +170,7 @@ def plot_model(spec, run):
     axes[0].legend(fontsize=7)
     figure.suptitle(f"Model against transistors ({run})", fontsize=8)
     figure.tight_layout()
-    return save(figure, "model.png")
-
-
-def output_delays(spec):
-    # Delay of valid and of the last code bit to settle after the clock edge that set them
-    for corner, folder in corner_folders(spec, "tac").items():
-        vdd = CORNERS[corner]
-        waves = read_wrdata(folder / "tac.dat", ["clk", "valid", *CODE_COLUMNS])
-        time = waves["time"]
-        edges = interval.clock_edges(time, waves["clk"], vdd)
-        rise = codes.valid_pulses(time, waves["valid"], vdd)[0][0]
-        edge = edges[edges < rise][-1]
-        settled = [crossings(time, waves[name], vdd / 2, direction)
-                   for name in CODE_COLUMNS for direction in ("rise", "fall")]
-        moves = [moment for found in settled for moment in found if edge < moment < rise + 1e-9]
-        last = max(moves) if moves else rise
-        print(f"timing {corner}: valid {1e12 * (rise - edge):.0f} ps and the code within "
-              f"{1e12 * (last - edge):.0f} ps after the clock edge")
+    return figure
 
 
 def save(figure, name):
@@ -143,19 +182,43 @@ def save(figure, name):
     return path
 
 
+def read_runs(spec):
+    # Read every run folder before drawing, so a bad one leaves the old plots in place
+    data = {"transfer": {}, "inl": {}, "model": {}, "timing": {}}
+    for corner, folder in corner_folders(spec, "conv").items():
+        print(f"plot: transfer curve from {folder}")
+        data["transfer"][corner] = conversions(folder, CORNERS[corner])
+    for corner, folder in corner_folders(spec, "inl").items():
+        print(f"plot: INL from {folder}")
+        data["inl"][corner] = inl_per_phase(folder, CORNERS[corner])
+    for corner, folder in corner_folders(spec, "model").items():
+        print(f"plot: model against transistors from {folder}")
+        data["model"][corner] = model_errors(folder)
+    for corner, folder in corner_folders(spec, "tac").items():
+        print(f"plot: output delays from {folder}")
+        data["timing"][corner] = output_delays(folder, CORNERS[corner])
+    return data
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: python3 -m tac.plots SPEC_FOLDER RUN", file=sys.stderr)
         return 2
     spec, run = Path(argv[1]), argv[2]
     try:
-        plot_transfer(spec, run)
-        plot_inl(spec, run)
-        plot_model(spec, run)
-        output_delays(spec)
+        if not spec.is_dir():
+            raise MeasurementError(f"{spec} is not a folder")
+        data = read_runs(spec)
     except MeasurementError as error:
         print(f"plot: error: {error}", file=sys.stderr)
         return 1
+
+    save(draw_transfer(data["transfer"], run), "transfer.png")
+    save(draw_inl(data["inl"], run), "inl.png")
+    save(draw_model(data["model"], run), "model.png")
+    for corner, (valid, code) in data["timing"].items():
+        print(f"timing {corner}: valid {1e12 * valid:.0f} ps and the code within "
+              f"{1e12 * code:.0f} ps after the clock edge")
     return 0
 
 
