@@ -4,136 +4,11 @@
 
 module ctrl_tb;
 
-    localparam real PERIOD_RANGE0 = 6.25;
-    localparam real PERIOD_RANGE1 = 25.0;
-    localparam int  CONVERSIONS   = 300;
-    localparam int  SEED          = 4093;
-    localparam int  COUNT_MAX     = 511;
-    localparam int  WAIT_LIMIT    = 2000;
-    localparam int  CYCLE_LIMIT   = 500000;
+    localparam int CONVERSIONS = 300;
+    localparam int SEED        = 4093;
+    localparam int COUNT_MAX   = 511;
 
-    // Channels, one connected to the control at a time
-    localparam int NOMINAL = 0;
-    localparam int FAST    = 1;
-    localparam int SLOW    = 2;
-
-    // The fast and slow channels have other discharge currents, so their counts reach the pedestal and the abort
-    localparam real CHARGE_CURRENT_0 = 64e-6;
-    localparam real CHARGE_CURRENT_1 = 16e-6;
-    localparam real FAST_RATIO       = 40.0;
-    localparam real SLOW_RATIO       = 300.0;
-
-    // Encodings of tac_ctrl.state
-    localparam int ARMED  = 0;
-    localparam int CHARGE = 1;
-    localparam int HOLD   = 2;
-    localparam int RAMP   = 3;
-    localparam int DONE   = 4;
-    localparam int SETTLE = 5;
-
-    logic       clk      = 1'b0;
-    logic       rst_n    = 1'b1;
-    logic       rng      = 1'b0;
-    logic       trig     = 1'b0;
-    real        period   = PERIOD_RANGE0;
-    int         selected = NOMINAL;
-
-    logic       dis;
-    logic       arm;
-    logic       rst_req;
-    logic [7:0] code;
-    logic       valid;
-    logic       stop;
-    logic       trip;
-
-    logic       nominal_stop;
-    logic       nominal_trip;
-    int         nominal_code;
-    logic       fast_stop;
-    logic       fast_trip;
-    int         fast_code;
-    logic       slow_stop;
-    logic       slow_trip;
-    int         slow_code;
-
-    tac_model nominal (
-        .clk           (clk),
-        .trig          (trig && selected == NOMINAL),
-        .rst_n         (rst_n),
-        .rng           (rng),
-        .arm           (arm),
-        .rst_req       (rst_req),
-        .dis           (dis),
-        .chg           (),
-        .stop          (nominal_stop),
-        .trip          (nominal_trip),
-        .held          (),
-        .expected_code (nominal_code)
-    );
-
-    tac_model #(
-        .CHARGE_CURRENT_0    (CHARGE_CURRENT_0),
-        .CHARGE_CURRENT_1    (CHARGE_CURRENT_1),
-        .DISCHARGE_CURRENT_0 (CHARGE_CURRENT_0 / FAST_RATIO),
-        .DISCHARGE_CURRENT_1 (CHARGE_CURRENT_1 / FAST_RATIO)
-    ) fast (
-        .clk           (clk),
-        .trig          (trig && selected == FAST),
-        .rst_n         (rst_n),
-        .rng           (rng),
-        .arm           (arm),
-        .rst_req       (rst_req),
-        .dis           (dis),
-        .chg           (),
-        .stop          (fast_stop),
-        .trip          (fast_trip),
-        .held          (),
-        .expected_code (fast_code)
-    );
-
-    tac_model #(
-        .CHARGE_CURRENT_0    (CHARGE_CURRENT_0),
-        .CHARGE_CURRENT_1    (CHARGE_CURRENT_1),
-        .DISCHARGE_CURRENT_0 (CHARGE_CURRENT_0 / SLOW_RATIO),
-        .DISCHARGE_CURRENT_1 (CHARGE_CURRENT_1 / SLOW_RATIO)
-    ) slow (
-        .clk           (clk),
-        .trig          (trig && selected == SLOW),
-        .rst_n         (rst_n),
-        .rng           (rng),
-        .arm           (arm),
-        .rst_req       (rst_req),
-        .dis           (dis),
-        .chg           (),
-        .stop          (slow_stop),
-        .trip          (slow_trip),
-        .held          (),
-        .expected_code (slow_code)
-    );
-
-    tac_ctrl control (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .rng     (rng),
-        .stop    (stop),
-        .trip    (trip),
-        .dis     (dis),
-        .arm     (arm),
-        .rst_req (rst_req),
-        .code    (code),
-        .valid   (valid)
-    );
-
-    always #(period / 2) clk = ~clk;
-
-    // Connect the selected channel
-    always @* begin
-        case (selected)
-            FAST:    {stop, trip} = {fast_stop, fast_trip};
-            SLOW:    {stop, trip} = {slow_stop, slow_trip};
-            default: {stop, trip} = {nominal_stop, nominal_trip};
-        endcase
-    end
+    `include "ctrl_setup.svh"
 
     function automatic int model_code();
         case (selected)
@@ -152,22 +27,10 @@ module ctrl_tb;
         endcase
     endfunction
 
-    // Checks
-    int    failures        = 0;
-    int    checks          = 0;
-    int    reset_unknowns  = 0;
-    bit    reset_applied   = 1'b0;
+    // Case groups
     string group;
     int    group_checks;
     int    group_failures;
-
-    task automatic check(input bit ok, input string what);
-        checks++;
-        if (!ok) begin
-            failures++;
-            $display("  FAIL %s at %0.3f ns", what, $realtime);
-        end
-    endtask
 
     task automatic open_group(input string name);
         group          = name;
@@ -179,34 +42,20 @@ module ctrl_tb;
         $display("%s: %0d checks, %0d failed", group, checks - group_checks, failures - group_failures);
     endtask
 
-    // Edge and output record
-    int  cycles          = 0;
-    real edge_time       = 0.0;
-    real arm_time        = 0.0;
-    int  valids          = 0;
-    int  valids_expected = 0;
-    int  ramps           = 0;
-    int  ramp_length     = 0;
-    int  range_changes   = 0;
-    int  changed_state   = -1;
+    // Output record
+    int valids          = 0;
+    int valids_expected = 0;
+    int ramps           = 0;
+    int ramp_length     = 0;
+    int range_changes   = 0;
+    int changed_state   = -1;
 
-    always @(posedge clk) begin
-        cycles++;
-        edge_time = $realtime;
-
-        // Read the control before its registers update at this edge
+    // Read the control before its registers update at this edge
+    always @(posedge clk)
         if (control.range_change === 1'b1) begin
             range_changes++;
             changed_state = control.state;
         end
-
-        if (cycles > CYCLE_LIMIT) begin
-            $display("  FAIL watchdog, bench not finished after %0d cycles", CYCLE_LIMIT);
-            $display("failures %0d", failures + 1);
-            $display("reset_unknowns %0d", reset_unknowns);
-            $finish;
-        end
-    end
 
     always @(posedge dis) begin
         ramps++;
@@ -214,14 +63,6 @@ module ctrl_tb;
     end
 
     always @(negedge clk) begin
-        // Reduce with XOR, because Icarus 13 flags any concatenation as unknown in $isunknown
-        if (reset_applied && (^{arm, dis, rst_req, code, valid}) === 1'bx) begin
-            reset_unknowns++;
-            if (reset_unknowns <= 5)
-                $display("  unknown output at %0.3f ns: arm %b dis %b rst_req %b code %b valid %b",
-                         $realtime, arm, dis, rst_req, code, valid);
-        end
-
         if (dis === 1'b1) ramp_length++;
 
         if (valid === 1'b1) begin
@@ -234,20 +75,14 @@ module ctrl_tb;
 
     // Waits, bounded by cycles
     task automatic wait_armed();
+        bit ok;
         int waited = 0;
-
         while (arm !== 1'b0 && waited < WAIT_LIMIT) begin
             @(negedge clk);
             waited++;
         end
-
-        // Wake on arm itself, so the trigger can follow the arming edge by less than half a period
-        while (arm !== 1'b1 && waited < WAIT_LIMIT) begin
-            @(posedge clk or posedge arm);
-            waited++;
-        end
-        arm_time = edge_time;
-        check(arm === 1'b1, "control arms");
+        wait_for_arm(ok);
+        check(ok, "control arms");
     endtask
 
     task automatic wait_reset_request(output bit ok);
@@ -267,23 +102,6 @@ module ctrl_tb;
         end
         count = model_count();
         check(dis === 1'b1, "ramp starts");
-    endtask
-
-    // Wait until a time given in periods after the arming edge
-    task automatic wait_after_arming(input real periods);
-        real delay = arm_time + periods * period - $realtime;
-        if (delay > 0.0) #(delay);
-    endtask
-
-    task automatic trigger(input real periods);
-        wait_after_arming(periods);
-        trig = 1'b1;
-        #1 trig = 1'b0;
-    endtask
-
-    task automatic set_range(input logic selected_range);
-        rng    = selected_range;
-        period = selected_range ? PERIOD_RANGE1 : PERIOD_RANGE0;
     endtask
 
     // A trigger at 2 + f periods after arming charges from the trigger to edge 4, for 2 - f periods,
@@ -340,19 +158,6 @@ module ctrl_tb;
     endtask
 
     // Cases
-    task automatic reset_at_start();
-        open_group("reset");
-        #0.5 rst_n = 1'b0;
-        #0.1;
-        check((^{arm, dis, rst_req, code, valid}) !== 1'bx, "outputs known in reset");
-        check(arm === 1'b0 && dis === 1'b0 && rst_req === 1'b1 && valid === 1'b0 && code === 8'd0,
-              "reset values");
-        reset_applied = 1'b1;
-        repeat (3) @(negedge clk);
-        rst_n = 1'b1;
-        close_group();
-    endtask
-
     task automatic random_intervals(input int selected_range);
         int  seed = SEED + selected_range;
         int  whole;
@@ -434,8 +239,7 @@ module ctrl_tb;
         check(control.state == state, $sformatf("reset applied in %s", state_name(control.state)));
         rst_n = 1'b0;
         #0.1;
-        check(arm === 1'b0 && dis === 1'b0 && rst_req === 1'b1 && valid === 1'b0 && code === 8'd0,
-              "reset values");
+        check_reset_values();
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
 
@@ -450,7 +254,9 @@ module ctrl_tb;
     int over_range_counts[] = '{318, 319, 320, 321, 322, 400, 510, 511, 512, 560};
 
     initial begin
+        open_group("reset");
         reset_at_start();
+        close_group();
 
         for (int selected_range = 0; selected_range < 2; selected_range++) begin
             set_range(selected_range);
@@ -480,9 +286,7 @@ module ctrl_tb;
         check(valids == valids_expected, $sformatf("%0d valid pulses in all, expected %0d", valids, valids_expected));
         close_group();
 
-        $display("%0d checks in %0d cycles", checks, cycles);
-        $display("failures %0d", failures);
-        $display("reset_unknowns %0d", reset_unknowns);
+        report();
         $finish;
     end
 

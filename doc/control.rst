@@ -128,8 +128,14 @@ that the bench reaches the counts at the pedestal, over range and at the abort a
 The bench prints the failed checks as ``failures`` (row logic_bench) and the unknown values seen on
 any output after reset is first applied as ``reset_unknowns`` (row logic_reset). A planted fault,
 the saturation compare off by one (tests/faults/saturation_compare.patch), turns count 320 into
-code 0 and is caught by logic_bench. tests/ctrl_tb.sv keeps the edge-exact timing cases of the
-control with simple stand-ins for the window and the comparator.
+code 0 and is caught by logic_bench.
+
+The edge-exact timing cases of the control are in tests/ctrl_tb.sv, run by pytest. They use a
+stand-in window, whose stop is two edges wide as in tac_window, and a stand-in comparator that
+trips after a set number of ramp cycles. Both testbenches include benches/ctrl_setup.svh, which
+holds the clock, reset and range stimulus, the trigger timed from the arming edge, the three
+model channels, the stand-ins, the control instance and the check of unknown outputs. Each
+testbench selects its channel with ``selected``.
 
 The flow bench (flow/run.sh) takes the control through the kit's stock OpenROAD flow on sky130hd
 at 160 MHz with a 5% derate, repaired at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V)

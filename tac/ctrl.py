@@ -11,6 +11,7 @@ from tac.waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/tac_ctrl.sv", "model/tac_model.sv", "benches/ctrl_tb.sv"]
+INCLUDE = ROOT / "benches"
 FIGURES = ("failures", "reset_unknowns")
 
 
@@ -47,7 +48,7 @@ def run_bench(folder, sources=None):
     # Compile
     log("compiling with Icarus")
     binary = folder / "ctrl_tb.vvp"
-    result = subprocess.run([iverilog, "-g2012", "-o", str(binary), *map(str, sources)],
+    result = subprocess.run([iverilog, "-g2012", f"-I{INCLUDE}", "-o", str(binary), *map(str, sources)],
                             capture_output=True, text=True)
     (folder / "ctrl_build.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:

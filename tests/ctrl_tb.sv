@@ -1,126 +1,35 @@
-// Control testbench
+// Control edge cases
 
 `timescale 1ns / 1ps
 
 module ctrl_tb;
 
-    localparam int  HOLD_CYCLES         = 4;
-    localparam int  DONE_CYCLES         = 2;
-    localparam int  SETTLE_CYCLES       = 4;
-    localparam int  RANGE_SETTLE_CYCLES = 128;
-    localparam real PERIOD_RANGE0       = 6.25;
-    localparam real PERIOD_RANGE1       = 25.0;
+    localparam int HOLD_CYCLES         = 4;
+    localparam int DONE_CYCLES         = 2;
+    localparam int SETTLE_CYCLES       = 4;
+    localparam int RANGE_SETTLE_CYCLES = 128;
 
-    // Encodings of tac_ctrl.state
-    localparam int ARMED  = 0;
-    localparam int CHARGE = 1;
-    localparam int HOLD   = 2;
-    localparam int RAMP   = 3;
-    localparam int DONE   = 4;
-    localparam int SETTLE = 5;
+    `include "ctrl_setup.svh"
 
-    logic       clk   = 1'b0;
-    logic       rst_n = 1'b1;
-    logic       rng   = 1'b0;
-    logic       trig  = 1'b0;
-    logic       trip  = 1'b0;
-    logic       dis;
-    logic       arm;
-    logic       rst_req;
-    logic [7:0] code;
-    logic       valid;
-    real        period = PERIOD_RANGE0;
-
-    logic       chg       = 1'b0;
-    logic       first     = 1'b0;
-    logic       stop      = 1'b0;
-    logic       stop_hold = 1'b0;
-    wire        stop_pin  = stop | stop_hold;
-
-    int passed = 0;
-    int failed = 0;
-
-    tac_ctrl dut (
-        .clk     (clk),
-        .rst_n   (rst_n),
-        .rng     (rng),
-        .stop    (stop_pin),
-        .trip    (trip),
-        .dis     (dis),
-        .arm     (arm),
-        .rst_req (rst_req),
-        .code    (code),
-        .valid   (valid)
-    );
-
-    always #(period / 2) clk = ~clk;
-
-    // Window model
-    wire #0.3 clk_replica = clk;
-
-    // Clear chg after the replica edge, as the trigger flip-flop's reset path is slower than its clock path
-    always @(posedge trig or posedge stop or negedge rst_n)
-        if (!rst_n)
-            chg <= 1'b0;
-        else if (stop)
-            chg <= #0.3 1'b0;
-        else
-            chg <= #0.3 arm;
-
-    always @(posedge clk_replica or negedge rst_n)
-        if (!rst_n)
-            first <= 1'b0;
-        else
-            first <= #0.1 chg;
-
-    always @(posedge clk or negedge rst_n)
-        if (!rst_n)
-            stop <= 1'b0;
-        else
-            stop <= #0.2 first;
-
-    // Comparator model
-    // The trip rises half a cycle before edge R+n for a ramp started at edge R, so the control counts n+1
-    int ramp_cycles = 100;
-
-    always @(posedge chg) trip = 1'b0;
-
-    // Record edges and output events
-    int  edge_index        = 0;
-    real edge_time         = 0.0;
-    int  arm_rise_edge     = -1;
-    real arm_rise_time     = 0.0;
-    int  arm_fall_edge     = -1;
-    int  dis_rise_edge     = -1;
-    int  dis_fall_edge     = -1;
-    int  rst_req_rise_edge = -1;
-    int  rst_req_fall_edge = -1;
-    int  valid_edge        = -1;
-    int  valid_count       = 0;
-    int  dis_rise_count    = 0;
-    int  closed_cycles     = 0;
-    int  reset_unknowns    = 0;
-    int  invariant_errors  = 0;
-    bit  reset_seen        = 1'b0;
-    logic arm_last     = 1'b0;
-    logic dis_last     = 1'b0;
-    logic rst_req_last = 1'b0;
-
-    always @(posedge clk) begin
-        edge_index++;
-        edge_time = $realtime;
-    end
+    // Output events
+    int   arm_rise_edge     = -1;
+    int   arm_fall_edge     = -1;
+    int   dis_rise_edge     = -1;
+    int   dis_fall_edge     = -1;
+    int   rst_req_rise_edge = -1;
+    int   rst_req_fall_edge = -1;
+    int   valid_edge        = -1;
+    int   valid_count       = 0;
+    int   dis_rise_count    = 0;
+    int   closed_cycles     = 0;
+    int   invariant_errors  = 0;
+    logic arm_last          = 1'b0;
+    logic dis_last          = 1'b0;
+    logic rst_req_last      = 1'b0;
 
     always @(negedge clk) begin
-        // Reduce with XOR, because Icarus 13 flags any concatenation as unknown in $isunknown
-        if (reset_seen && (^{arm, dis, rst_req, code, valid}) === 1'bx) begin
-            reset_unknowns++;
-            if (reset_unknowns <= 5) $display("  unknown output at %0.3f ns: %b %b %b %b %b", $realtime, arm, dis, rst_req, code, valid);
-        end
-
         if (arm && !arm_last) begin
             arm_rise_edge = edge_index;
-            arm_rise_time = edge_time;
             if (closed_cycles < SETTLE_CYCLES) begin
                 invariant_errors++;
                 $display("  arm rose after %0d cycles of closed reset at %0.3f ns", closed_cycles, $realtime);
@@ -148,22 +57,9 @@ module ctrl_tb;
         arm_last      = arm;
         dis_last      = dis;
         rst_req_last  = rst_req;
-
-        if (dis && ramp_cycles > 0 && edge_index - dis_rise_edge == ramp_cycles - 1)
-            trip = 1'b1;
     end
 
-    // Helpers
-    task automatic check(input bit ok, input string what);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", what);
-        end else begin
-            failed++;
-            $display("  FAIL  %s", what);
-        end
-    endtask
-
+    // Waits, bounded by cycles
     task automatic wait_cycles(input int cycles);
         repeat (cycles) @(negedge clk);
     endtask
@@ -188,18 +84,11 @@ module ctrl_tb;
 
     task automatic wait_state(input int target, output bit ok);
         int waited = 0;
-        while (dut.state != target && waited < 1000) begin
+        while (control.state != target && waited < 1000) begin
             @(negedge clk);
             waited++;
         end
-        ok = dut.state == target;
-    endtask
-
-    task automatic trigger_after_arm(input real cycles);
-        real delay = arm_rise_time + cycles * period - $realtime;
-        if (delay > 0.0) #(delay);
-        trig = 1'b1;
-        #1 trig = 1'b0;
+        ok = control.state == target;
     endtask
 
     function automatic int expected_code(input int count);
@@ -207,13 +96,6 @@ module ctrl_tb;
         if (count > 319) return 255;
         return count - 64;
     endfunction
-
-    task automatic apply_reset();
-        @(negedge clk);
-        rst_n = 1'b0;
-        wait_cycles(2);
-        rst_n = 1'b1;
-    endtask
 
     // Run one conversion, trigger in the second cycle after arm
     task automatic convert(input int count, output int code_read, output bit ok);
@@ -223,7 +105,7 @@ module ctrl_tb;
         wait_arm(armed);
         valid_before = valid_count;
         ramp_cycles  = count - 1;
-        trigger_after_arm(1.5);
+        trigger(1.5);
         wait_state(RAMP, ended);
         wait_dis_fall(600, ended);
         wait_cycles(1);
@@ -234,14 +116,7 @@ module ctrl_tb;
     // Tests
     task automatic test_reset();
         $display("reset");
-        #0.5 rst_n = 1'b0;
-        #0.1;
-        check((^{arm, dis, rst_req, code, valid}) !== 1'bx, "outputs known during reset");
-        check(arm === 1'b0 && dis === 1'b0 && rst_req === 1'b1 && valid === 1'b0 && code === 8'd0,
-              "reset values");
-        reset_seen = 1'b1;
-        wait_cycles(3);
-        rst_n = 1'b1;
+        reset_at_start();
     endtask
 
     task automatic test_normal();
@@ -256,7 +131,7 @@ module ctrl_tb;
         start_edge   = arm_rise_edge;
         valid_before = valid_count;
         ramp_cycles  = 149;
-        trigger_after_arm(1.5);
+        trigger(1.5);
         wait_state(RAMP, ended);
         wait_dis_fall(600, ended);
         wait_cycles(1);
@@ -306,7 +181,7 @@ module ctrl_tb;
         start_edge   = arm_rise_edge;
         valid_before = valid_count;
         rises_before = dis_rise_count;
-        trigger_after_arm(cycles);
+        trigger(cycles);
         wait_cycles(4);
         check(arm_fall_edge - start_edge == 3, "arm falls at edge A+3");
         check(rst_req_rise_edge == arm_fall_edge, "rst_req rises with the discard");
@@ -325,7 +200,7 @@ module ctrl_tb;
         wait_arm(ok);
         start_edge = arm_rise_edge;
         ramp_cycles = 120;
-        trigger_after_arm(1.05);
+        trigger(1.05);
         wait_state(RAMP, ok);
         wait_dis_fall(600, ok);
         wait_cycles(1);
@@ -345,8 +220,8 @@ module ctrl_tb;
         wait_cycles(5);
 
         // Drop the stale trip too, as a real charge would lift the capacitor above the replica
-        stop_hold = 1'b1;
-        trip      = 1'b0;
+        stop_hold     = 1'b1;
+        stand_in_trip = 1'b0;
         wait_cycles(2);
         stop_hold = 1'b0;
         wait_state(RAMP, ok);
@@ -363,7 +238,7 @@ module ctrl_tb;
         $display("stop held high after a conversion");
         ramp_cycles = 90;
         wait_arm(ok);
-        trigger_after_arm(1.5);
+        trigger(1.5);
         wait_state(DONE, ok);
         stop_hold = 1'b1;
         wait_cycles(20);
@@ -384,12 +259,11 @@ module ctrl_tb;
         ramp_cycles = 200;
         wait_arm(ok);
         valid_before = valid_count;
-        trigger_after_arm(1.5);
+        trigger(1.5);
         wait_state(RAMP, ok);
         wait_cycles(20);
         change_edge = edge_index;
-        rng    = 1'b1;
-        period = PERIOD_RANGE1;
+        set_range(1);
         wait_cycles(4);
         check(dis === 1'b0 && arm === 1'b0 && rst_req === 1'b1, "ramp aborted, reset closed");
         check(dis_fall_edge - change_edge == 3 && rst_req_rise_edge == dis_fall_edge,
@@ -406,8 +280,7 @@ module ctrl_tb;
         $display("range change while armed");
         wait_arm(ok);
         change_edge = edge_index;
-        rng    = 1'b0;
-        period = PERIOD_RANGE0;
+        set_range(0);
         wait_cycles(4);
         check(arm === 1'b0 && rst_req === 1'b1 && arm_fall_edge - change_edge == 3, "disarmed by the change");
         wait_arm(ok);
@@ -423,14 +296,13 @@ module ctrl_tb;
         $display("rst_n in %s", name);
         ramp_cycles = 100;
         wait_arm(ok);
-        if (target != ARMED) trigger_after_arm(1.5);
+        if (target != ARMED) trigger(1.5);
         wait_state(target, ok);
         check(ok, $sformatf("reaches %s", name));
         #(period / 4) rst_n = 1'b0;
         #0.1;
-        check(arm === 1'b0 && dis === 1'b0 && rst_req === 1'b1 && valid === 1'b0 && code === 8'd0,
-              "outputs reset at once");
-        check(dut.state == SETTLE, "reset into SETTLE");
+        check_reset_values();
+        check(control.state == SETTLE, "reset into SETTLE");
         wait_cycles(2);
         rst_n = 1'b1;
         release_edge = edge_index;
@@ -443,8 +315,7 @@ module ctrl_tb;
         int release_edge;
         $display("rst_n released in range 1");
         @(negedge clk);
-        rng    = 1'b1;
-        period = PERIOD_RANGE1;
+        set_range(1);
         rst_n  = 1'b0;
         wait_cycles(2);
         rst_n = 1'b1;
@@ -455,6 +326,8 @@ module ctrl_tb;
     endtask
 
     initial begin
+        show_passes = 1'b1;
+        selected    = STAND_IN;
         test_reset();
         test_normal();
         test_clamp();
@@ -478,19 +351,7 @@ module ctrl_tb;
         check(invariant_errors == 0, "arm never with dis or rst_req, and at least SETTLE cycles of reset before arm");
         check(reset_unknowns == 0, "no unknown output after reset");
 
-        $display("failures = %0d", failed);
-        $display("reset_unknowns = %0d", reset_unknowns);
-        $display("%0d passed, %0d failed", passed, failed);
-        $finish;
-    end
-
-    // Stop a hung run by simulated time
-    initial begin
-        #5_000_000;
-        $display("FAIL  simulation did not finish");
-        $display("failures = %0d", failed + 1);
-        $display("reset_unknowns = %0d", reset_unknowns);
-        $display("%0d passed, %0d failed", passed, failed + 1);
+        report();
         $finish;
     end
 

@@ -8,12 +8,13 @@ from pathlib import Path
 
 import pytest
 
+from tac import ctrl
+
 ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl" / "tac_ctrl.sv"
-TESTBENCH = ROOT / "tests" / "ctrl_tb.sv"
+SOURCES = [ROOT / "rtl" / "tac_ctrl.sv", ROOT / "model" / "tac_model.sv", ROOT / "tests" / "ctrl_tb.sv"]
 COSIM_DECK = ROOT / "tests" / "cases" / "ctrl_cosim.sp"
 
-SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+SUMMARY = re.compile(r"^(\d+) checks in (\d+) cycles$", re.MULTILINE)
 MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.MULTILINE)
 SIMULATOR_ERRORS = ("failed to load", "Timestep too small", "aborted", "Error", "failed")
 
@@ -37,9 +38,9 @@ def require(tool):
 def parse_summary(log):
     matches = SUMMARY.findall(log)
     if len(matches) != 1:
-        raise ValueError("testbench printed no single 'N passed, N failed' line")
-    passed, failed = (int(value) for value in matches[0])
-    return passed, failed
+        raise ValueError("testbench printed no single 'N checks in N cycles' line")
+    checks, cycles = (int(value) for value in matches[0])
+    return checks, cycles
 
 
 def parse_measures(log, names):
@@ -66,12 +67,11 @@ def expand_deck(path):
 
 
 def test_summary_parser():
-    assert parse_summary("x\n83 passed, 0 failed\n") == (83, 0)
-    assert parse_summary("80 passed, 3 failed\n") == (80, 3)
+    assert parse_summary("x\n84 checks in 3805 cycles\n") == (84, 3805)
     with pytest.raises(ValueError):
         parse_summary("")
     with pytest.raises(ValueError):
-        parse_summary("83 passed\n")
+        parse_summary("84 checks\n")
 
 
 def test_measure_parser():
@@ -91,7 +91,7 @@ def test_logic_testbench(tmp_path):
     print("ctrl_tb: compiling with Icarus")
     program = tmp_path / "ctrl_tb.vvp"
     subprocess.run(
-        ["iverilog", "-g2012", "-o", str(program), str(RTL), str(TESTBENCH)],
+        ["iverilog", "-g2012", f"-I{ctrl.INCLUDE}", "-o", str(program), *map(str, SOURCES)],
         check=True,
     )
 
@@ -102,10 +102,11 @@ def test_logic_testbench(tmp_path):
     assert result.returncode == 0, result.stderr
 
     # Judge
-    passed, failed = parse_summary(result.stdout)
-    assert passed > 0
-    assert failed == 0, f"{failed} testbench checks failed"
-    assert "reset_unknowns = 0" in result.stdout
+    checks, _ = parse_summary(result.stdout)
+    figures = ctrl.summary(result.stdout)
+    assert checks > 0
+    assert figures["failures"] == 0, f"{figures['failures']} testbench checks failed"
+    assert figures["reset_unknowns"] == 0
 
 
 def test_cosim_conversion(tmp_path):
