@@ -312,6 +312,15 @@ def reported(parameters):
     return figures
 
 
+def conversion_changes(selected, name):
+    # The conv deck in one range, left from reset in that range
+    return [
+        (r"^\.param first_range=", f".param first_range={selected}"),
+        (r"^\.param range_change=", ".param range_change=0"),
+        (r"^wrdata ", f"wrdata {name}.dat trig clk valid rng {' '.join(CODE_COLUMNS)}"),
+    ]
+
+
 class Bench:
     def __init__(self):
         self.folder = Path(os.environ.get("SIGNOFF_DIR", ""))
@@ -444,10 +453,7 @@ def main():
         transistor = {}
         for selected in RANGES:
             name = f"model_conv_r{selected}"
-            bench.run("model_conv.sp", name, [
-                (r"^\.param range_select=", f".param range_select={selected}"),
-                (r"^wrdata ", f"wrdata {name}.dat trig clk valid rng {' '.join(CODE_COLUMNS)}"),
-            ])
+            bench.run("conv.sp", name, conversion_changes(selected, name))
             waves = bench.read(f"{name}.dat", ["trig", "clk", "valid", "rng", *CODE_COLUMNS])
             transistor[selected] = sorted(transistor_codes(waves, bench.vdd))
 

@@ -72,6 +72,17 @@ def test_substitute_needs_exactly_one_line():
         model.substitute(lines, r"^\.param b=", ".param b=3")
 
 
+def test_conv_deck_in_one_range():
+    lines = (model.ROOT / "benches" / "conv.sp").read_text().splitlines()
+    for selected in model.RANGES:
+        changed = lines
+        for pattern, replacement in model.conversion_changes(selected, f"model_conv_r{selected}"):
+            changed = model.substitute(changed, pattern, replacement)
+        assert f".param first_range={selected}" in changed
+        assert ".param range_change=0" in changed
+        assert any(line.startswith(f"wrdata model_conv_r{selected}.dat trig clk valid rng code0") for line in changed)
+
+
 def test_printed_figures():
     output = "noise\ntrip_delay_r0_ns = 2.5\ntrip_delay_r1_ns = -1\n"
     assert model.printed(output, ["trip_delay_r0_ns", "trip_delay_r1_ns"], "deck") == [2.5, -1.0]

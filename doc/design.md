@@ -47,7 +47,7 @@ benches share benches/channel_fixture.spice (supply, bias current, the channel a
 |---|---|
 | tac | code, interval_ns, code_error, tconv_us, power_mw |
 | inl | inl_lsb over 16 phases of range 0, gain and held voltages |
-| conv | four codes a range, code_step_min, slope_ratio, and tconv_r0_us and tconv_r1_us at the full scale of 2T, fitted from the four conversion times (range 1 first, then range 0 right after the range settle) |
+| conv | four codes a range, code_step_min, slope_ratio, and tconv_r0_us and tconv_r1_us at the full scale of 2T, fitted from the four conversion times (range 1 first, then range 0 right after the range settle). Its deck (conv.sp) also runs one range alone after reset, for the model bench |
 | noise | sigma_t_ps, an estimate from .noise (ngspice has no periodic noise analysis), with each source and the flicker limit it uses; the comparator's reference is the replica itself |
 | stab | pm_deg, the worst of both ranges with the capacitor held at the replica and at the replica plus the corner's full-scale ramp |
 | startup | settle_us after a 1 us supply ramp, with the capacitor held mid-ramp |
@@ -58,7 +58,7 @@ benches share benches/channel_fixture.spice (supply, bias current, the channel a
 | settle | the first range-0 code after a change from range 1 against a settled code at the same interval |
 | discard | what a trigger in the first cycle after arming leaves (stops, valid pulses) and the code of the next normal conversion |
 | abort | rst_n asserted in the middle of the ramp: valid pulses of the aborted conversion, the capacitor against the replica before the next charge, and the next conversion's code |
-| model | a command bench (`python3 -m tac.model`): the capacitance, the charge path at two intervals a range (charge current, chg width beyond the interval, held pedestal), the ramp start and ramp at two levels a range (loss, discharge current, dis delay), the comparator's trip delay on each range's own slope (comp_ramp deck), the four full conversions of each range on transistors, then the model (model/tac_model.sv) in Icarus at the same intervals and over 8192 stratified random range-0 intervals; prints error_lsb, dnl_lsb, the sixteen codes and every parameter |
+| model | a command bench (`python3 -m tac.model`): the capacitance, the charge path at two intervals a range (charge current, chg width beyond the interval, held pedestal), the ramp start and ramp at two levels a range (loss, discharge current, dis delay), the comparator's trip delay on each range's own slope (comp_ramp deck), the four full conversions of each range on transistors (the conv deck, in one range), then the model (model/tac_model.sv) in Icarus at the same intervals and over 8192 stratified random range-0 intervals; prints error_lsb, dnl_lsb, the sixteen codes and every parameter |
 | ctrl | a command bench (`python3 -m tac.ctrl`): benches/ctrl_tb.sv, the control around the model in Icarus, prints failures and reset_unknowns (doc/control.rst) |
 | flow | a command bench (flow/run.sh): the control through the stock OpenROAD flow, prints setup_slack_ns, hold_slack_ns and drc_violations |
 | core | inl_lsb of the drawn core alone from 16 charge times over T to 2T in range 0 (signoff/tac_core.toml) |
