@@ -3,14 +3,14 @@ TAC end-of-charge voltage over 16 trigger phases
 
 .param range_select=0
 .param phase_index=0
+.param phase_fraction=0.5
 .param period={range_select > 0.5 ? 25n : 6.25n}
-.param trigger_time={12*period + (phase_index + 0.5)*period/16 + 50p}
 .csparam stop_time={19.5*period}
 
 * clock, trigger, range and reset through their source resistances
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 Rclk clk_src clk 1k
-Vtrig trig_src 0 pulse(0 {vdd} {trigger_time} 100p 100p 3n 1)
+Vtrig trig_src 0 pulse(0 {vdd} {12*period + (phase_index + phase_fraction)*period/16 + 50p} 100p 100p 3n 1)
 Rtrig trig_src trig 1k
 Vrng rng_src 0 {range_select*vdd}
 Rrng rng_src rng 1k
