@@ -10,6 +10,7 @@ TAC end-of-charge voltage over 16 trigger phases
 * clock, trigger, range and reset through their source resistances
 Vclk clk_src 0 pulse(0 {vdd} 0 100p 100p {period/2 - 100p} {period})
 Rclk clk_src clk 1k
+* The trigger time is written out in the source, since signoff looks there for phase_fraction.
 Vtrig trig_src 0 pulse(0 {vdd} {12*period + (phase_index + phase_fraction)*period/16 + 50p} 100p 100p 3n 1)
 Rtrig trig_src trig 1k
 Vrng rng_src 0 {range_select*vdd}

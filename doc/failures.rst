@@ -257,3 +257,62 @@ clear the switch at fs but take the ff_hot range-1 replica (0.354 V at 1.62 V) t
 discharge stack needs. No row of the
 specification moves at that corner (INL 0.11 LSB, slope ratio 3.97), and the miss stays listed as
 crossed_fs_droop.
+
+Held-voltage step at 1.5 periods came from the time-step control
+----------------------------------------------------------------
+With the triggers of the inl bench moved to (k + 0.8) T/16 after the clock edge (``signoff sim
+signoff/tac.toml inl --corner tt --samples 0 --at phase_fraction=0.8`` on commit aa32601, extracted
+core), phases 5 and 6 held 0.07 LSB (about 140 uV, 0.22 fC) more than a line of common slope through
+phases 7 to 10. The same command at ss_cold put phases 4 to 6 0.12 LSB above phases 7 to 9. The
+LSB here is the bench's own gain times 48.8 ps (1.875 mV at tt, 2.06 mV at ss_cold). In these phases
+the falling clock edge at T/2 after the trigger's edge switches the clock gate, the replica
+flip-flop, its clear pulse and FF1 while the charge path is still settling, between the switch
+turning on (0.6 ns after the trigger) and about 1.5 ns after the trigger.
+
+The circuit does not carry that edge into the charge. ngspice's time-step control loses a little
+charge during that settling, and the edge makes it lose less. The figures below come from copies of
+the deck that signoff wrote for the tt run, limited to phases 5 to 10 and run by ngspice outside the
+tree. With the bench's own settings (reltol 1e-4, trtol 7, 0.5 ns step cap), phase 8 takes at most
+two time points per 100 ps from 0.9 to 1.3 ns after its trigger. By 1.3 ns it lags a reltol 1e-6 run
+by 176 uV. Phase 5 takes five to seven points per 100 ps there, because the window's cells switch in
+that span, and it lags by only 57 uV. The rising edge a period later falls in the same span for
+phases 13 and 14, which sit 0.02 to 0.03 LSB high in the bench run.
+
+.. list-table:: Step of phases 5 and 6 over phases 7 to 10, tt, copies of the bench deck
+   :header-rows: 1
+
+   * - Setting
+     - Step, LSB
+     - Time points, phase 5
+   * - The bench's own
+     - 0.074
+     - 1,972
+   * - 50 ps step cap
+     - 0.040
+     - 3,600
+   * - Breakpoints every 50 ps from 0.4 to 2 ns after the trigger
+     - 0.033
+     - 2,078
+   * - trtol 1 (xtrtol not set)
+     - 0.025
+     - 3,751
+   * - reltol 1e-5
+     - 0.017
+     - 4,263
+   * - reltol 1e-6, 0.1 ns step cap
+     - 0.003
+     - 10,187
+
+At reltol 1e-6, phase 5 aligned at its trigger with phase 8 ends its charge 0.002 fC apart, so no
+path in the circuit moves the charge measurably. The largest disturbance left is a 2.3 mV kick on
+chg from FF1's D input as its master latch opens, and gcap moves by 0.3 mV meanwhile. At ss_cold a
+reltol 1e-6 copy of phases 4 to 9 leaves a step of 0.006 LSB. At the bench's settings, a kit
+inverter on its own supply, joined to nothing in the channel and switching 1 ns after the trigger,
+raised phases 7 and 8 by 0.03 LSB.
+
+The circuit and the bench stay as they are. The settings that bring the step under 0.03 LSB take
+about twice the time points of the inl bench and three times its run time in these runs, and reltol
+1e-6 takes five times the points. The error adds to the INL that the bench reads (0.048 LSB at tt
+and 0.101 LSB at ss_cold in the clean-clone run of 3542f4e, and the step in doc/plots/inl.png), and
+that INL stays well under the 0.5 LSB of the stretch row. The trigger's place within each sixteenth
+is the inl bench's phase_fraction parameter (0.5 by default), so the run can be repeated.
