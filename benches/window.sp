@@ -63,7 +63,7 @@ while step < count
   alterparam toff = $&offset
   reset
   save trig clk chg stop vdd
-  tran 50p 28.5n
+  tran 200p 28.5n
 
   * Name the file with a three-digit step index
   if step < 10
