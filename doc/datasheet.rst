@@ -567,7 +567,7 @@ Power
 
 The analog channel takes 0.231 mW in range 0 at tt, 1.8 V and 27 C (row power; 0.204 mW at
 ss_cold and 0.257 mW at ff_hot), averaged over the vdd current from the trigger to valid of one
-conversion at 1.5 periods, kit cells and output buffers included. In range 1 it takes 0.232 mW at
+conversion at 1.5 periods, kit cells and switch buffers included. In range 1 it takes 0.232 mW at
 tt (``signoff sim signoff/tac.toml tac --corner tt --at range_select=1`` on commit 3542f4e).
 
 Curves

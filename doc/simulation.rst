@@ -1,61 +1,98 @@
 Simulation cost
 ===============
 
-The channel benches simulate the whole channel in ngspice: 341 transistors, of which 180 are in
-the window's kit cells and 72 in the control's kit buffers, the control itself in d_cosim, and 1874
-circuit equations. Almost all of the CI time goes into them, and most of that into conv, which runs
-at three corners and over ten mismatch samples.
+The channel benches simulate the whole channel in ngspice: the extracted core (136 transistors, 10
+of them dummies, and 358 capacitors), the window's kit cells (180 transistors), the bias generator,
+the comparator, the control's switch buffers and the control itself in d_cosim. Almost all of the CI
+time goes into these benches, and most of it into conv, which runs at three corners and over ten
+mismatch samples, and into the model bench, which repeats conv's eight conversions at each corner.
 
-Profile
--------
+Profile of a conv run
+---------------------
 
-The profile was taken on the landed commit 4d71e69 with ngspice's ``rusage all`` after the
-transient, on copies of the decks that signoff wrote for the tac and conv benches at tt, on 8 cores
-with other runs sharing the machine. Every figure below comes from those runs.
+The profile was taken on the landed commit 0e67a95 with ngspice's ``rusage all`` and ``option``
+after the transient, on a copy of the deck that signoff wrote for conv at tt, with chg, dis and arm
+saved as well to tell the phases apart. Other runs shared the 8-core host. The run took 81,236
+accepted and 2,426 rejected time points and 262,599 Newton iterations (3.2 a point), in 940 s of
+analysis time, which is 11.6 ms a point. The options in force were reltol 1e-3 (the deck's), trtol 7
+(``set xtrtol=7``), method gear, maxord 2, abstol 1e-12, vntol 1e-6, chgtol 1e-14 and the Sparse 1.3
+solver.
 
-.. list-table::
+.. list-table:: Time points of the landed conv run at tt, by phase
    :header-rows: 1
 
-   * - Run
-     - Simulated
-     - Accepted points
-     - Rejected points
-     - Newton iterations a point
-     - CPU time
-   * - tac, landed settings
-     - 1.67 us
-     - 24,694
-     - 6,463
-     - 3.26
-     - 72 s
-   * - conv, landed settings
-     - 30.75 us
-     - 238,288
-     - 38,466
-     - 2.88
-     - 923 s
+   * - Range
+     - Phase
+     - Clock periods
+     - Points
+     - Points a period
+     - Share
+   * - 1
+     - charge
+     - 6.0
+     - 597
+     - 99
+     - 0.7%
+   * - 1
+     - hold
+     - 23.9
+     - 1,468
+     - 61
+     - 1.8%
+   * - 1
+     - ramp
+     - 806
+     - 37,016
+     - 46
+     - 45.6%
+   * - 1
+     - idle
+     - 123
+     - 8,724
+     - 71
+     - 10.7%
+   * - 0
+     - charge
+     - 6.1
+     - 441
+     - 72
+     - 0.5%
+   * - 0
+     - hold
+     - 23.7
+     - 1,047
+     - 44
+     - 1.3%
+   * - 0
+     - ramp
+     - 825
+     - 23,176
+     - 28
+     - 28.5%
+   * - 0
+     - idle
+     - 230
+     - 8,767
+     - 38
+     - 10.8%
 
-A point takes about 2.3 ms in tac and 3.3 ms in conv (counting rejected points). Of the tac run's 72 s, 50 s (70%) is device evaluation, 11 s (15%)
-the matrix factorisation, 5 s the solve and 2 s the truncation error. Device evaluation scales with
-the transistor count, so three quarters of it is spent in the kit cells of the window and the
-control's buffers, which are static through most of a conversion.
+Charge runs while chg is high, hold from the fall of chg to the rise of dis, ramp while dis is high,
+and idle is everything else (reset, DONE, SETTLE, the range settle and the armed wait). The idle
+phase is dear while the channel is armed, because the window clocks its replica flip-flop, its
+clear pulse, FF1 and FF2 on every edge.
 
-The points follow the clock. In the range-0 ramp of the tac run, 83.5 points are accepted a clock
-period, and 68 of them fall within T/8 after a rising or a falling clock edge: the 100 ps edges
-through 1 kOhm into the window's clock gate and the control's input bridge, with the bridge events
-at the same instants. Between edges the 0.5 ns step cap of the deck sets the step. Before the
-trigger, while the window's flip-flops are clocked, a period takes 178 points. The comparator trip
-and the window's decision are single events that cost a few tens of points each.
+Of the analysis time, loading the devices took 72.7%, the matrix factorisation 13.5%, the solve 4.3%
+and the truncation error 3.3%. Device evaluation grows with the transistor count, and the channel
+had 428 transistors: the window's kit cells 180 (42%), the extracted core 136 (32%), the control's
+kit buffers 72 (17%), the bias generator 29 and the comparator 11. These shares are an estimate from
+the counts, since ngspice does not split the load time by device. Nine of the twelve buffers drove
+only the code and valid pins.
 
-Two causes made the steps short:
-
-- ngspice cuts trtol from its default of 7 to 1 whenever a deck holds XSPICE devices, so the
-  truncation error limit is seven times tighter in every channel bench than in an analog deck. The
-  run log says so ("Reducing trtol to 1 for xspice 'A' devices"), and ``set xtrtol`` is the only way
-  to give the default back.
-- In conv the 160 MHz clock of range 0 ran from time zero and was only switched to the clock pin
-  later, so its edges forced short steps all through range 1: 117 points a 25 ns period, in bursts
-  every 3.125 ns. With the landed tolerances range 1 took 167 points a period and range 0 72.
+In the ramp every clock edge costs about 13 points, whatever the tolerances. The clock source has
+a breakpoint at each end of its 100 ps edge, ngspice restarts at each breakpoint with a step a tenth
+of the last one, and the step can only double from there: 4 points cross the edge and 9 more grow
+the step from 8 ps to about 2 ns. Between the edges the 1 ns step cap of the deck set the step, 14
+points a range-1 period, which made range 1 the dearer range.
 
 Changes
 -------
@@ -66,137 +103,106 @@ Changes
    * - Setting
      - Benches
      - Reason
-   * - ``set xtrtol=7`` before the transient
-     - tac, inl, conv, settle, discard, abort
-     - gives back ngspice's default truncation tolerance
-   * - ``.option reltol=1e-3`` (the landed 1e-4 stays in signoff/tac.toml)
-     - tac, conv, settle, discard, abort
-     - their figures are codes, counts and power, which it does not move (table below); inl keeps
-       1e-4, because 1e-3 moved its held voltages by up to 0.35 LSB
-   * - The fast clock starts two of its periods before the clock switch
-     - conv
-     - the clock at the pin is unchanged, edge for edge
+   * - The code and valid pins are driven by the control's output bridge, without kit buffers
+     - every channel bench
+     - they feed no analog block, and their 54 transistors were an eighth of every device
+       evaluation; the three buffers that drive the switches stay
+   * - ``.option klu``
+     - conv (and the model bench's conversions, which run the conv deck), tac, settle, discard,
+       abort, inl, window
+     - KLU factors the channel's matrix in about half the time of Sparse 1.3 and takes the same time
+       points; the noise bench keeps the default solver, because KLU breaks .noise
+   * - Step cap 4 ns in place of 1 ns
+     - conv and the model bench's conversions
+     - a range-1 ramp period takes 32 points in place of 46; a larger cap gains nothing, since the
+       step has only grown to about 4 ns when the next edge comes
+   * - Step cap 1.5 ns in place of 0.5 ns
+     - tac, settle, discard, abort
+     - a range-0 period takes 4 points fewer; 3 ns gave the same count
+   * - Step cap 200 ps in place of 50 ps
+     - window
+     - each of its 47 transients is 28.5 ns long, so the cap set much of the count
 
-A larger step cap (2 ns in conv) gave 16% fewer points but no shorter run, so conv keeps 1 ns.
+The landed settings stay as they were: ``set xtrtol=7`` in every deck with XSPICE devices, reltol
+1e-3 in the code benches and 1e-4 in inl and the configuration, and method gear.
 
-The window bench now loads chg with the core itself, which made each of its transients several
-times slower. Its trigger steps cover 200 ps on either side of the edge in place of 400 ps, since
-the window_boundary row bounds the boundary at 100 ps, and its step cap is 50 ps in place of 20 ps.
-At tt the boundary came out at 6.98 ps with either cap and the band at 10 ps, and a corner takes
-about 4.3 minutes.
-
-Accuracy
---------
-
-Each setting was checked on the landed circuit (commit 4d71e69) against the landed settings, at tt
-and ss_cold, from the same decks. "Before" is the landed setting, "after" is the new one.
-
-.. list-table:: conv codes, range 0 then range 1, k = 0, 5, 10, 15
-   :header-rows: 1
-
-   * - Corner
-     - Before
-     - xtrtol 7 and reltol 1e-3
-     - also the fast clock start and the shorter slots
-   * - tt
-     - 194 155 115 75, 190 150 110 70
-     - equal
-     - equal
-   * - ss_cold
-     - 195 157 117 78, 189 150 110 71
-     - equal
-     - equal
-
-.. list-table:: inl held voltages, largest difference of the 16 from the landed settings
-   :header-rows: 1
-
-   * - Corner
-     - xtrtol 7 (kept)
-     - reltol 1e-3
-     - both
-   * - tt
-     - 0.035 LSB
-     - 0.037 LSB
-     - 0.21 LSB
-   * - ss_cold
-     - 0.046 LSB
-     - 0.11 LSB
-     - 0.35 LSB
-
-Slots ten cycles shorter in conv (128 t/T + 35 cycles) kept every code at tt and ss_cold on the
-landed circuit, but on the extracted core one mismatch sample left only four cycles from valid to
-the next trigger, the trigger came before the control had re-armed, and a conversion was lost. The
-slots stay at 128 t/T + 45 cycles.
-
-The tac bench at tt gave code 134 and 0.2264 mW with every combination of the two tolerances, and
-settle and discard at tt gave the same codes and counts before and after (130, 130 and 130).
-
-Result
-------
-
-With the new tolerances, the fast clock start and the shorter slots, the conv run at tt took 242 s
-of CPU for 77,828 accepted and 1,803 rejected points (3.1 Newton iterations a point), against 923 s
-for 238,288 and 38,466 with the landed settings: 3.8 times faster. The slots that stay add about 5%
-to that. Range 1 now takes 50 points a period, of which 43% sit at the 1 ns
-step cap, and range 0 takes 31. The tac run takes 27 s against 72 s.
-
-In the clean-clone run of `.ci/run` on commit 89dc973, with the drawn core and the new benches,
-the simulation runs added up to 176 core-minutes (111 of them conv) and CI took 25.2 minutes of
-wall time on 8 cores. The README breaks that down by bench.
-
-Cost of the CI run of 3542f4e
------------------------------
-
-The clean-clone run of ``.ci/run`` on commit 3542f4e took 57 minutes on 8 cores (exit 0), of which
-``signoff run signoff/tac.toml`` took about 51 and pytest with the co-simulation build about 2. The
-host ran every bench about twice as slowly as the host of the run of 89dc973 (25 minutes): the tac
-bench took 3.3 core-minutes a run against 1.3 on the same deck. The simulation runs of
-signoff/tac.toml add up to 389 core-minutes, summed from each run folder's deck to its last file, and
-the whole run used 397 CPU minutes:
+These were tried and not taken, each on the tac bench at tt against the landed tac deck (code 140,
+held voltage 367.04 mV above the replica):
 
 .. list-table::
    :header-rows: 1
 
-   * - Bench
-     - Runs
-     - Core-minutes
-   * - conv
-     - 13
-     - 212
-   * - model
-     - 3
-     - 52
-   * - inl
-     - 3
-     - 25
-   * - window
-     - 3
-     - 23
-   * - settle
-     - 3
-     - 18
-   * - discard
-     - 3
-     - 17
-   * - abort
-     - 3
-     - 14
-   * - tac
-     - 3
-     - 10
-   * - rampstart
-     - 3
-     - 7
-   * - steer
-     - 4
-     - 5
-   * - flow
-     - 1
-     - 4
-   * - startup, idis, stab, ctrl, noise
-     - 11
-     - 2
+   * - Setting
+     - Iterations
+     - Result
+   * - ``.option bypass=1``
+     - same count, 27% less CPU
+     - code 142, held voltage 2.1 mV (1.1 LSB) low and ramp slope 1.5% low; at reltol 1e-4 still
+       code 141
+   * - method trap
+     - 9% fewer
+     - code 141, held voltage 1.2 mV high
+   * - ``.option minbreak=150p``, which merges the two breakpoints of each clock edge
+     - 12% fewer
+     - code 150, because it also merges the bridges' event times
+   * - ``set xtrtol=10`` or ``14``
+     - 4% or 9% fewer
+     - code 140, held voltage 0.5 or 0.1 mV low
+   * - ``abstol=1e-10`` or ``vntol=1e-5``
+     - 2% or 1% fewer
+     - code 140
 
-That is over the 30 minutes and 240 core-minutes aimed at, within the 120 minutes allowed. The model
-bench adds three conversion runs of conv's size, as its comparison needs, and conv over ten
-mismatch samples remains the largest part.
+Bypass skips the evaluation of a device whose terminal voltages have moved less than reltol, and
+that was the cheapest way to stop evaluating the kit cells that sit still through a ramp. It also
+skips the slowly moving analog devices, so it is left off.
+
+Accuracy
+--------
+
+Each change was checked on the landed circuit (commit 0e67a95 and the same circuit with the new
+settings) at tt and ss_cold, with ``signoff sim`` on the extracted core, mismatch samples off.
+"Before" is the landed deck, "after" is the deck with every change above.
+
+.. list-table:: conv codes, range 0 then range 1, k = 15, 10, 5, 0
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - After
+   * - tt
+     - 80 121 161 203, 75 116 157 198
+     - equal
+   * - ss_cold
+     - 81 122 163 203, 74 115 155 196
+     - 81 122 162 203, 74 115 155 196
+
+At ss_cold the range-0 code at k = 5 moved by one. In the landed run its trip crossed half the
+supply 128 ps before the rising clock edge that samples it, too late for the synchroniser at that
+edge, and in the new run 532 ps before it. The trip moved 404 ps, 0.065 of a count of ramp. The
+other range-0 trips moved less than 10 ps, the range-1 trips up to 0.61 ns (0.024 of a 25 ns count),
+and each of the seven lies more than 4 ns from the edge that samples it. The trips come from copies
+of the two ss_cold decks with the comparator output saved as well.
+
+.. list-table:: other figures at tt, before and after
+   :header-rows: 1
+
+   * - Bench
+     - Before
+     - After
+   * - inl, 16 held voltages at tt and at ss_cold
+     - 479.77 to 254.83 mV (tt), 534.73 to 287.69 mV (ss_cold)
+     - every one equal to the printed 0.01 mV (0.005 LSB)
+   * - tac
+     - code 140, 0.23057 mW
+     - code 140, 0.23051 mW
+   * - settle, discard, abort
+     - codes 136 and 136, 136, 140
+     - equal
+   * - model
+     - transistor codes 80 121 162 203, 75 116 157 198, error 0 LSB
+     - equal
+   * - window
+     - boundary 6.9793 ps, band 10.004 ps
+     - 6.9871 ps, 10.004 ps
+
+Power lost 0.06 uW with the output buffers, which switched the code pins from vdd.

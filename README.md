@@ -99,7 +99,7 @@ Magic's full rules, matches its schematic in LVS, and catches its planted layout
 |---|---|---|---|---|---|---|---|---|
 | INL of the end-of-charge voltage, range 0, drawn core alone, gain and offset fitted, no trim | at most 2 | 0.03467 | LSB | ss_cold | 0.0019672 | 0.03467 | met | extracted core |
 
-Power is taken from the whole vdd current, kit cells and output buffers included, from the trigger
+Power is taken from the whole vdd current, kit cells and switch buffers included, from the trigger
 to valid. Noise is an estimate from .noise.
 
 Three of the four planted faults are caught in that run: one discharge unit doubled (the typical

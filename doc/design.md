@@ -15,7 +15,7 @@ layout/tac_core.py draws it. tac_channel is the hierarchy file that the channel 
 | tac_idis | four 125 nA units, each four 4.8/13.5 NMOS in series (259 um2) under its own weak-inversion cascode, dump cascodes and NMOS dump switches for range 1, minimum NMOS steering pair |
 | tac_comp | two-stage comparator with an lvt PMOS pair, second stage centred on the first-stage mirror, kit inverter on the output |
 | tac_window | trigger flip-flop, FF1 on a replica of its clock-to-output path, FF2 on the clock, clock gate, reset request, all sky130_fd_sc_hd cells |
-| tac_ctrl | rtl/tac_ctrl.sv in ngspice through d_cosim, one bridge card with levels from vdd, kit buffers on the outputs |
+| tac_ctrl | rtl/tac_ctrl.sv in ngspice through d_cosim, one bridge card with levels from vdd, kit buffers on the three switch outputs (dis, arm, rst_req), the bridge itself on code and valid |
 
 The range switches keep every unit of both sources biased and dump the unused ones at their drains,
 so a change of range does not disturb pbias or the discharge bias. The discharge units keep their
