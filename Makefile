@@ -15,7 +15,7 @@ temperature = $(if $(TEMP),--at temp=$(TEMP))
 
 include mk/cosim.mk
 
-.PHONY: all tac sweep model flow crossed check test signoff plots clean layout gds
+.PHONY: all tac sweep model flow crossed check test signoff budget plots clean layout gds
 
 all: cosim
 
@@ -57,9 +57,13 @@ test: cosim
 signoff: cosim gds
 	@for config in $(CONFIGS); do echo "signoff: $$config"; signoff run $$config || exit 1; done
 
-check: test signoff
+check: test signoff budget
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# core-minutes by bench, summed from the run folders of the last `make signoff`
+budget:
+	$(PYTHON) -m tac.budget $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 
 # draw the core with the kit's klayout Python
 gds: build/gds/tac_core.gds

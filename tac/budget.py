@@ -20,17 +20,22 @@ def run_minutes(folder):
 
 
 def bench_minutes(spec):
+    # Every folder below spec that holds a deck or a command line is one run of its parent's bench
     spec = Path(spec)
     if not spec.is_dir():
         raise BudgetError(f"{spec}: no such folder")
     table = {}
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        runs = sorted(path for path in bench.iterdir() if path.is_dir())
-        if not runs:
-            raise BudgetError(f"{bench}: no run folders")
-        table[bench.name] = (len(runs), sum(run_minutes(run) for run in runs))
+    for start in sorted(spec.rglob("*")):
+        if start.name not in ("run.sp", "command.log.cmd") or not start.is_file():
+            continue
+        run = start.parent
+        if start.name == "run.sp" and (run / "command.log.cmd").is_file():
+            continue
+        bench = run.parent.name
+        count, minutes = table.get(bench, (0, 0.0))
+        table[bench] = (count + 1, minutes + run_minutes(run))
     if not table:
-        raise BudgetError(f"{spec}: no bench folders")
+        raise BudgetError(f"{spec}: no run folders")
     return table
 
 

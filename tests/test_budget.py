@@ -40,15 +40,13 @@ def test_missing_folder_fails(tmp_path):
     assert budget.main([str(tmp_path / "none")]) == 1
 
 
-def test_run_without_start_fails(tmp_path):
-    run = tmp_path / "spec" / "tac" / "tt"
-    run.mkdir(parents=True)
-    (run / "run.log").write_text("x\n")
-    with pytest.raises(budget.BudgetError, match="start is unknown"):
-        budget.bench_minutes(tmp_path / "spec")
+def test_fault_runs_count_under_their_bench(tmp_path):
+    make_run(tmp_path / "spec" / "tac" / "tt", 0, 60)
+    make_run(tmp_path / "faults" / "doubled" / "spec" / "tac" / "tt", 0, 120)
+    assert budget.bench_minutes(tmp_path) == {"tac": (2, pytest.approx(3.0))}
 
 
-def test_empty_spec_fails(tmp_path):
-    (tmp_path / "spec").mkdir()
-    with pytest.raises(budget.BudgetError, match="no bench folders"):
+def test_empty_folder_fails(tmp_path):
+    (tmp_path / "spec" / "tac" / "tt").mkdir(parents=True)
+    with pytest.raises(budget.BudgetError, match="no run folders"):
         budget.bench_minutes(tmp_path / "spec")

@@ -139,6 +139,7 @@ Other targets:
 | `make synth-check` | Synthesises the control with Yosys |
 | `make plots` | Reruns the steering bench, redraws doc/plots/steering.png and the layout picture, and draws the datasheet's curves from the run folders of the last `make signoff` |
 | `make test` | Runs the pytest suite |
+| `make budget` | Prints the core-minutes of each bench, summed from the run folders of the last `make signoff` (`make check` prints it too) |
 
 `.ci/run` installs what is missing, builds everything from source and calls `make check`. Every
 bench of signoff/tac.toml runs on the extracted core, so `make tac` and `make sweep` draw it first.
