@@ -1,30 +1,34 @@
-TAC charge source start-up after a supply ramp
+TAC charge and discharge source start-up after a supply ramp
 .include ../spice/tac_core.spice
 * The capacitor is held at the corner's own mid-ramp level, the replica plus
-* 400 fC over the capacitance the deck measures, so its source current is the
-* charge current.
+* 400 fC over the capacitance the deck measures. One run steers the charge
+* source into it and a second the discharge source, so its current is the
+* current of that source as the channel uses it.
+
+.param charging=1
 
 * supply ramp, 1 us
-* The dc values give the operating point at the full supply, with the source
-* parked in the replica, that sets the held level before the transient.
+* The dc values give the operating point at the full supply, with both sources
+* parked in the replica, that sets the held level before the transients.
 Vdd vdd 0 dc {vdd} pwl(0 0 100n 0 1.1u {vdd})
 Ib vdd ibias 8u
 Xbias vdd 0 ibias pbias vxref nbias ndis vcasn tac_bias
 
-* range 0, source steered into the capacitor as the supply rises
+* range 0, one source steered into the capacitor as the supply rises
 Rrng vdd_rng rng 1k
 Vrng vdd_rng 0 0
-Vchg chg_drive 0 dc 0 pwl(0 0 100n 0 1.1u {vdd})
+Vchg chg_drive 0 dc 0 pwl(0 0 100n 0 1.1u {charging*vdd})
 Rchg chg_drive chg 1k
-Vchgb chgb_drive 0 dc {vdd} pwl(0 0 1u 0)
+Vchgb chgb_drive 0 dc {vdd} pwl(0 0 100n 0 1.1u {(1 - charging)*vdd})
 Rchgb chgb_drive chg_b 1k
+Vdis dis_drive 0 dc 0 pwl(0 0 100n 0 1.1u {(1 - charging)*vdd})
+Rdis dis_drive dis 1k
 Xcore vdd 0 pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc vgc tac_core
-Rdis dis 0 1k
 Rrst rstcap 0 1k
 Xcomp vdd 0 nbias cap rep trip tac_comp
 Vcap cap 0 dc 0 ac 0
 
-.save v(vdd) v(rep) i(vcap)
+.save v(vdd) v(rep) i(vcap) @m.xbias.xma.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set wr_singlescale
@@ -41,12 +45,21 @@ let capacitance = mag(i(vcap))/(2*pi*1e6)
 let level = $replica_volts + 400e-15/capacitance
 set level_volts = $&level
 echo "replica $replica_volts V, capacitor held at $level_volts V"
+
+* charge source
 alter vcap dc = $level_volts
 alter vcap ac = 0
-
-* supply ramp
 tran 1n 5u
 let ichg = i(vcap)
 wrdata startup.dat vdd ichg
+
+* discharge source, with the current of the bias start-up switch into its node
+alterparam charging = 0
+reset
+alter vcap dc = $level_volts
+tran 1n 10u
+let idis = -i(vcap)
+let aid = -@m.xbias.xma.msky130_fd_pr__pfet_01v8[id]
+wrdata startup_discharge.dat vdd idis aid
 .endc
 .end

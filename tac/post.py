@@ -201,38 +201,96 @@ def post_conv(folder, log):
     return figures
 
 
-def post_startup(folder, log):
-    log("reading startup.dat")
-    waves = read_wrdata(folder / "startup.dat", ["vdd", "ichg"])
-    time, supply_wave, current = waves["time"], waves["vdd"], waves["ichg"]
+def final_mean(time, signal, name):
+    # Average over the last 5% of the record
+    tail = time[-1] - 0.05 * (time[-1] - time[0])
+    return time_mean(time, signal, tail, time[-1], name)
+
+
+def settle_time(name, waves, column, log):
+    time, supply_wave, current = waves["time"], waves["vdd"], waves[column]
 
     # Find the start of the supply ramp
     if not supply_wave[-1] > 0:
-        raise MeasurementError("vdd does not end positive")
+        raise MeasurementError(f"{name}: vdd does not end positive")
     starts = crossings(time, supply_wave, 0.01 * supply_wave[-1], "rise")
     if starts.size == 0:
-        raise MeasurementError("vdd never rises through 1% of its final value")
+        raise MeasurementError(f"{name}: vdd never rises through 1% of its final value")
     start = starts[0]
 
-    # Average the final current over the last 5% of the record
-    tail = time[-1] - 0.05 * (time[-1] - time[0])
-    final = time_mean(time, current, tail, time[-1], "ichg")
+    final = final_mean(time, current, column)
     if final == 0:
-        raise MeasurementError("final charge current is zero")
-    log(f"ramp starts at {start * 1e6:.4f} us, final ichg {final * 1e6:.3f} uA")
+        raise MeasurementError(f"{name}: final {column} is zero")
+    log(f"ramp starts at {start * 1e6:.4f} us, final {column} {final * 1e6:.4f} uA")
 
     # Find the last exit from the 1% band
     excess = np.abs(current - final) - 0.01 * abs(final)
     outside = np.flatnonzero(excess > 0)
     if outside.size == 0:
-        raise MeasurementError("ichg is inside the 1% band for the whole record")
+        raise MeasurementError(f"{name}: {column} is inside the 1% band for the whole record")
     last = outside[-1]
     if last == time.size - 1:
-        raise MeasurementError("ichg is still outside the 1% band at the end of the record")
+        raise MeasurementError(f"{name}: {column} is still outside the 1% band at the end of the record")
     t0, t1 = time[last], time[last + 1]
     settled = t0 + excess[last] / (excess[last] - excess[last + 1]) * (t1 - t0)
+    return (settled - start) * 1e6
 
-    return [("settle_us", (settled - start) * 1e6)]
+
+def post_startup(folder, log):
+    log("reading startup.dat")
+    charge = read_wrdata(folder / "startup.dat", ["vdd", "ichg"])
+    log("reading startup_discharge.dat")
+    discharge = read_wrdata(folder / "startup_discharge.dat", ["vdd", "idis", "aid"])
+
+    # Take the start-up switch's current where the discharge current is final
+    aid = final_mean(discharge["time"], discharge["aid"], "aid")
+    log(f"start-up switch {aid * 1e12:.4g} pA at the end of the record")
+
+    return [
+        ("settle_us", settle_time("startup.dat", charge, "ichg", log)),
+        ("discharge_settle_us", settle_time("startup_discharge.dat", discharge, "idis", log)),
+        ("aid_pa", aid * 1e12),
+    ]
+
+
+GAIN_PARKED = 100e-9
+GAIN_GUARD = 5e-9
+
+
+def steered_current(name, time, current, start, stop):
+    # Take the settled second half of the window against the parked current before it, clear of both edges
+    parked = time_mean(time, current, start - GAIN_GUARD - GAIN_PARKED, start - GAIN_GUARD, name)
+    steered = time_mean(time, current, (start + stop) / 2, stop - GAIN_GUARD, name)
+    return steered - parked
+
+
+def post_gain(folder, log):
+    vdd = supply()
+    figures = []
+    for selected in (0, 1):
+        name = f"gain_r{selected}.dat"
+        log(f"reading {name}")
+        waves = read_wrdata(folder / name, ["chg", "dis", "icap"])
+        time, current = waves["time"], waves["icap"]
+
+        # Find the charge window and the start of the discharge window
+        start, stop = charge_pulse(name, time, waves["chg"], vdd)
+        ramps = crossings(time, waves["dis"], vdd / 2, "rise")
+        if ramps.size != 1 or not ramps[0] > stop + GAIN_GUARD + GAIN_PARKED:
+            raise MeasurementError(f"{name}: dis must rise once, after the charge window")
+
+        charge = steered_current(name, time, current, start, stop)
+        discharge = -steered_current(name, time, current, float(ramps[0]), float(time[-1]))
+        if not charge > 0 or not discharge > 0:
+            raise MeasurementError(f"{name}: the charge current must flow into the capacitor "
+                                   f"and the discharge current out of it")
+        log(f"range {selected}: charge {charge * 1e6:.4f} uA, discharge {discharge * 1e9:.3f} nA")
+        figures += [
+            (f"ratio_r{selected}", charge / discharge),
+            (f"ichg_r{selected}_ua", charge * 1e6),
+            (f"idis_r{selected}_na", discharge * 1e9),
+        ]
+    return figures
 
 
 def post_window(folder, log):
@@ -559,6 +617,7 @@ BENCHES = {
     "inl": post_inl,
     "conv": post_conv,
     "startup": post_startup,
+    "gain": post_gain,
     "window": post_window,
     "steer": post_steer,
     "noise": post_noise,

@@ -343,23 +343,34 @@ def test_conv_fifth_conversion_fails(tmp_path, monkeypatch, capsys):
 
 # startup bench
 
-def write_startup(folder, overshoot=0.0, stop=5e-6):
-    time = np.concatenate(([0, 1e-6, 2e-6], np.arange(1.2e-6, stop + 1e-10, 20e-9)))
-    time = np.unique(time)
+def startup_columns(time, final, tau, delay, overshoot):
     supply_wave = np.interp(time, [0, 1e-6, 2e-6], [0, 0, VDD])
-    settling = np.clip(time - 1.2e-6, 0, None)
-    current = 64e-6 * (1 - (1 - overshoot) * np.exp(-settling / 0.2e-6))
-    current[time < 1.2e-6] = 0
-    write_wrdata(folder / "startup.dat", stop,
-                 {"vdd": (time, supply_wave), "ichg": (time, current)})
+    settling = np.clip(time - delay, 0, None)
+    current = final * (1 - (1 - overshoot) * np.exp(-settling / tau))
+    current[time < delay] = 0
+    return supply_wave, current
+
+
+def write_startup(folder, overshoot=0.0, stop=5e-6, aid=0.0):
+    time = np.unique(np.concatenate(([0, 1e-6, 2e-6], np.arange(1.2e-6, stop + 1e-10, 20e-9))))
+    supply_wave, current = startup_columns(time, 64e-6, 0.2e-6, 1.2e-6, overshoot)
+    write_wrdata(folder / "startup.dat", stop, {"vdd": (time, supply_wave), "ichg": (time, current)})
+
+    # Discharge settles later, from above, with the start-up switch's leakage beside it
+    time = np.unique(np.concatenate(([0, 1e-6, 2e-6], np.arange(2.5e-6, 10e-6 + 1e-10, 20e-9))))
+    supply_wave, current = startup_columns(time, 0.5e-6, 0.4e-6, 2.5e-6, 3.0)
+    write_wrdata(folder / "startup_discharge.dat", 10e-6,
+                 {"vdd": (time, supply_wave), "idis": (time, current), "aid": (time, np.full(time.size, aid))})
 
 
 def test_startup_end_to_end(tmp_path):
-    write_startup(tmp_path)
+    write_startup(tmp_path, aid=2e-15)
     code, figures, log = run_post("startup", tmp_path)
     assert code == 0, log
-    expected = 1.2 + 0.2 * np.log(100) - 1.01
-    assert figures["settle_us"] == pytest.approx(expected, abs=1e-3)
+    assert list(figures) == ["settle_us", "discharge_settle_us", "aid_pa"]
+    assert figures["settle_us"] == pytest.approx(1.2 + 0.2 * np.log(100) - 1.01, abs=1e-3)
+    assert figures["discharge_settle_us"] == pytest.approx(2.5 + 0.4 * np.log(200) - 1.01, abs=1e-3)
+    assert figures["aid_pa"] == pytest.approx(2e-3, rel=1e-6)
 
 
 def test_startup_settles_from_above(tmp_path, monkeypatch, capsys):
@@ -374,6 +385,61 @@ def test_startup_not_settled_fails(tmp_path, monkeypatch, capsys):
     write_startup(tmp_path, stop=1.6e-6)
     code, figures, log = run_main("startup", tmp_path, monkeypatch, capsys)
     assert code != 0 and figures == {} and "still outside" in log
+
+
+def test_startup_discharge_record_missing_fails(tmp_path, monkeypatch, capsys):
+    write_startup(tmp_path)
+    (tmp_path / "startup_discharge.dat").unlink()
+    code, figures, log = run_main("startup", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "startup_discharge.dat" in log
+
+
+# gain bench
+
+def write_gain(folder, selected, charge, discharge, parked=2e-12, dis_rises=1):
+    # Windows as the deck steers them: parked, charge, parked, then discharge to the end
+    first, length, stop = 200e-9, 300e-9 * (1 + selected), 2e-6 + 2e-6 * selected
+    edges = [first, first + length]
+    ramp = 2 * first + length
+    time = np.unique(np.concatenate((np.arange(0, stop + 1e-12, 5e-9), [ramp + 0.5e-9])))
+    current = np.full(time.size, parked)
+    current[(time > edges[0] + 1e-9) & (time < edges[1])] += charge
+    current[time > ramp + 1e-9] -= discharge
+    # Edge spikes that the parked windows must stay clear of
+    current[np.abs(time - ramp - 0.5e-9) < 1e-12] += 5e-6
+    dis_edges = [ramp] if dis_rises == 1 else [ramp, ramp + 100e-9, ramp + 200e-9]
+    write_wrdata(folder / f"gain_r{selected}.dat", stop, {
+        "chg": digital(edges),
+        "dis": digital(dis_edges),
+        "icap": (time, current),
+    })
+
+
+def test_gain_end_to_end(tmp_path):
+    write_gain(tmp_path, 0, 66e-6, 0.5e-6)
+    write_gain(tmp_path, 1, 16.5e-6, 0.125e-6)
+    code, figures, log = run_post("gain", tmp_path)
+    assert code == 0, log
+    assert list(figures) == ["ratio_r0", "ichg_r0_ua", "idis_r0_na", "ratio_r1", "ichg_r1_ua", "idis_r1_na"]
+    assert figures["ratio_r0"] == pytest.approx(132, rel=1e-5)
+    assert figures["ichg_r0_ua"] == pytest.approx(66, rel=1e-5)
+    assert figures["idis_r0_na"] == pytest.approx(500, rel=1e-5)
+    assert figures["ratio_r1"] == pytest.approx(132, rel=1e-5)
+    assert "range 1" in log
+
+
+def test_gain_discharge_in_wrong_direction_fails(tmp_path, monkeypatch, capsys):
+    write_gain(tmp_path, 0, 66e-6, -0.5e-6)
+    write_gain(tmp_path, 1, 16.5e-6, 0.125e-6)
+    code, figures, log = run_main("gain", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "out of it" in log
+
+
+def test_gain_repeated_dis_edges_fail(tmp_path, monkeypatch, capsys):
+    write_gain(tmp_path, 0, 66e-6, 0.5e-6, dis_rises=3)
+    write_gain(tmp_path, 1, 16.5e-6, 0.125e-6)
+    code, figures, log = run_main("gain", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "dis must rise once" in log
 
 
 # window bench
