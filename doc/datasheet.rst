@@ -106,7 +106,9 @@ Operating conditions
 
 The channel was simulated only with 8 uA on ibias. The charge and discharge currents are both
 mirrored from it, so the gain of the code rests on their ratio, but the headroom of the charge
-source and the conversion time have not been simulated away from 8 uA. The trigger flip-flop needs
+source and the conversion time have not been simulated away from 8 uA. Between channels that ratio,
+and so the gain of the code, spreads 0.57% rms, about 1 LSB at 1.5 periods (row gain_spread, 30
+fixed-seed mismatch samples at tt in the gain bench on commit 40b242f). The trigger flip-flop needs
 a pulse of 0.36 ns in the kit's slow 1.60 V library, and the benches use pulses of 3 ns.
 
 Beyond the three corners of the table below, each block's shortest bench ran once at eight crossed
@@ -169,11 +171,17 @@ and abort_function).
 Power-up
 --------
 
-After the supply ramps up, the charge current is within 1% of its final value in 1.68 to 1.73 us at
-every corner (row startup). The discharge reference charges the gates of sixteen long unit devices
-from 0.5 uA and is slower: in a probe run at tt made while the discharge units were resized, which
-is not a bench of the project, ndis took about 18 us to settle within 0.1%. Leave 20 us between
-power-up and the first trigger whose code you keep.
+After a 1 us supply ramp, the charge current is within 1% of its final value 1.66 to 1.70 us after
+the ramp starts, and the discharge current 2.8 to 3.4 us after it, at every corner (rows startup
+and discharge_startup, ``signoff sim signoff/tac.toml startup`` at tt, ss_cold and ff_hot on commit
+40b242f). A start-up switch in tac_bias holds the discharge bias high until a timer charged from
+the bias runs out, about 1.2 us after the supply starts, and the bias then settles from above. The
+switch stays off after that (row startup_switch_off).
+
+The timer counts from the supply ramp, so a slower ramp leaves more of the settling to the bias
+loop. With a 10 us ramp the discharge current settled 4.3 us after the supply reached its level
+(the startup deck with a stretched ramp, tt, on commit 40b242f). Leave 5 us between the supply
+reaching its level and the first trigger whose code you keep.
 
 Performance
 -----------
@@ -569,6 +577,10 @@ The analog channel takes 0.231 mW in range 0 at tt, 1.8 V and 27 C (row power; 0
 ss_cold and 0.257 mW at ff_hot), averaged over the vdd current from the trigger to valid of one
 conversion at 1.5 periods, kit cells and output buffers included. In range 1 it takes 0.232 mW at
 tt (``signoff sim signoff/tac.toml tac --corner tt --at range_select=1`` on commit 3542f4e).
+
+The discharge bias of commit 40b242f adds the 40 uA of its ndis follower. On that commit the tac
+bench reads 0.303 mW at tt, 0.269 mW at ss_cold and 0.336 mW at ff_hot (``signoff sim
+signoff/tac.toml tac``), which the tables above do not include yet.
 
 Curves
 ~~~~~~

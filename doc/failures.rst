@@ -257,3 +257,41 @@ clear the switch at fs but take the ff_hot range-1 replica (0.354 V at 1.62 V) t
 discharge stack needs. No row of the
 specification moves at that corner (INL 0.11 LSB, slope ratio 3.97), and the miss stays listed as
 crossed_fs_droop.
+
+Discharge bias loop rang
+------------------------
+The first follower loop on ndis had 0.9 pF of NMOS gate on dref and crossed over near 1 MHz with -14
+to -18 deg of phase margin (a probe deck that breaks the loop at the follower's gate, at the three
+corners). In the gain bench the discharge current swung between 490 and 520 nA at tt with a period
+near 1 us. Each reference stack spreads its channel charge over four devices, and its current lags
+its gate by 42 deg at 400 kHz and 87 deg at 1 MHz (.ac of one stack with its drain held, tt). dref
+now has 3 pF behind 100 kOhm, which puts the crossover at 400 to 418 kHz with 74.5 to 76.1 deg (same
+probe deck, commit 40b242f).
+
+Discharge bias started from below
+---------------------------------
+Without a start-up aid the loop's capacitor is charged from the 0.5 uA reference alone. In the
+startup bench the discharge current then took 8.3 to 9.1 us to settle at the three corners, and the
+charge current 3.6 to 3.8 us, because the reference stack on pbias pulled it while dref crept up
+(``signoff sim signoff/tac.toml startup`` with the start-up switch's gate tied to vdd, on the tree
+of commit 40b242f). Timed current pulses into dref did not help from below either. The reference
+stacks respond slowly at small currents, so the loop overshot on the way up, and a pulse that ended
+early left ndis to climb the rest at the reference current (4.2 to 7.5 us at the three corners,
+probe decks with ideal pulses). The start-up switch now holds the capacitor at vdd, and ndis settles
+from above, where the stacks carry more than their current and respond fast. With a 16 uA sink under
+the follower ndis fell too slowly, the stacks ran the capacitor down below its level, and the
+discharge current undershot to about 20% of its value at ff_hot and settled only at 5.4 us (probe
+deck at the three corners). The sink is now 40 uA, which gives 2.8 to 3.4 us in the startup bench.
+
+Larger discharge reference slowed the charge start-up
+-----------------------------------------------------
+A reference stack of twelve 18.75/2.8 devices (630 um2) put the charge start-up at 2.36 us at
+ss_cold, over the 2 us of the startup row, and at 1.98 us with the pbias capacitors cut by the
+stack's area (``signoff sim signoff/tac.toml startup --corner ss_cold`` on the tree of commit
+40b242f with the larger stack). In a probe of the charge run at ss_cold, pbias then settled with
+about twice the time constant. The stack now has eight 12.55/2.8 devices (281 um2) with the
+capacitors cut by the same area, and settle_us is 1.66 to 1.70 us, against 1.68 to 1.73 us before.
+Op-point estimates over 30 samples gave a gain spread of 0.63, 0.54 and 0.45% for eight, ten and
+twelve devices, and the gain bench read 0.57% for eight and 0.60% for ten on their own draws. Most
+of what remains comes from the charge units and the offset of their regulation loop (about 10 mV rms
+on x), so eight devices were kept.

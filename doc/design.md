@@ -8,7 +8,7 @@ layout/tac_core.py draws it. tac_channel is the hierarchy file that the channel 
 
 | Block | Contents |
 |---|---|
-| tac_bias | 8 uA input diode, pbias diode at half a charge unit with 13 pF of MOS capacitance, vxref from a poly resistor, nbias for the comparator, a 0.5 uA discharge reference (ndis) into four unit stacks, vcasn |
+| tac_bias | 8 uA input diode, pbias diode at half a charge unit with 13 pF of MOS capacitance, vxref from a poly resistor, nbias for the comparator, a 0.5 uA discharge reference from an eight-device PMOS stack on pbias into four cascoded unit stacks, an lvt follower that drives ndis from their drain node, a start-up switch on a timer, vcasn |
 | tac_isrc | four separate 50/2.8 PMOS units of 16 uA, drain switches that dump three units to vss in range 1, one 40/0.5 lvt cascode regulated to vxref by a follower-shifted PMOS amplifier |
 | tac_steer | hvt 20/0.3 PMOS pair with make-before-break drivers, lvt replica diode (300/1) |
 | tac_cap | four 14x14 um cap_mim_m3_1 units (1.62 pF), NMOS reset switch to the replica |
@@ -23,6 +23,20 @@ drains at the same level in both ranges, so only dout swings when the ramp start
 capacitance in both ranges. The regulation loop of the charge source leaves tac_core on two pins
 (vgc_amp and vgc) that tac_channel joins, so the stability bench can break it on the extracted
 layout too.
+
+The discharge reference copies the charge units: its PMOS stack has their length and 1/128 of their
+W/L, so the charge-to-discharge ratio holds at 131.1 at tt and ss_cold and 129.9 at ff_hot, and
+spreads 0.57% rms over 30 samples (gain bench on commit 40b242f). Four unit stacks under the units'
+own cascodes take that current, and the follower drives ndis from their drain. An error of the loop
+therefore moves only the drain of a long stack, and the follower, not the 0.5 uA, charges the 32
+long gates on ndis. The loop crosses over at 400 to 418 kHz with 74.5 to 76.1 deg of margin at the
+three corners, because the reference stacks themselves lag 42 deg at 400 kHz (a probe deck on
+commit 40b242f that breaks the loop at the follower's gate). At power-up a switch holds the loop's
+capacitor at vdd until a timer in tac_bias runs out, about 1.2 us after the supply starts, and ndis
+then settles from above. The discharge current is within 1% in 2.8 to 3.4 us from the start of the
+ramp (startup bench at the three corners on commit 40b242f). Passing the stacks' noise up to the
+crossover raises the discharge part of the timing noise from 2.4 to 3.2 ps and the total from 7.40
+to 7.67 ps (noise bench at tt on commits 0e67a95 and 40b242f).
 
 The steering pair is high-threshold, so the switch that carries the charge current stays saturated
 up to the ramp top at every corner and src sits flat at 1.24 to 1.33 V. At the ss_cold ramp top src
@@ -50,7 +64,8 @@ benches share benches/channel_fixture.spice (supply, bias current, the channel a
 | conv | four codes a range, code_step_min, slope_ratio, and tconv_r0_us and tconv_r1_us at the full scale of 2T, fitted from the four conversion times (range 1 first, then range 0 right after the range settle) |
 | noise | sigma_t_ps, an estimate from .noise (ngspice has no periodic noise analysis), with each source and the flicker limit it uses; the comparator's reference is the replica itself |
 | stab | pm_deg, the worst of both ranges with the capacitor held at the replica and at the replica plus the corner's full-scale ramp |
-| startup | settle_us after a 1 us supply ramp, with the capacitor held mid-ramp |
+| startup | after a 1 us supply ramp, with the capacitor held mid-ramp: settle_us for the charge current, then in a second run discharge_settle_us for the discharge current and aid_pa, the start-up switch's current at the end of that run |
+| gain | ratio_r0 and ratio_r1, the charge over the discharge current of each range, with the capacitor held 0.375 V above the replica and each source steered into it in its own window, starting from an operating point |
 | window | decision band and boundary as the trigger steps across an edge in 10 ps steps, with the core as the load of chg |
 | idis | discharge current over the real ramp in both ranges, its sag, and the ratio of the ranges against 4 |
 | steer | droop_pct, the charge current at the corner's ramp top against the start of the measured half, from the slope of the capacitor, and the charge delivered in the end-of-charge crossing at T and 2T |
