@@ -3,7 +3,8 @@ Design review
 
 The plan of the channel was reviewed before any circuit existed, and again later by reading the
 plan against the specification. The landed first cut was reviewed a third time from its netlists
-and benches, and drawing the core turned up two more faults. Each table keeps each fault that was shown with a failing case, how
+and benches, and drawing the core turned up two more faults. The drawn channel was reviewed a
+fourth time, with the plan of its next steps. Each table keeps each fault that was shown with a failing case, how
 severe it is, the fix now in the design, and the bench or test that covers it. A row that says
 "not yet" names the part that is still to be built, and the same part stands in signoff/pending.
 Under "Covered by" a row name means that the row judges the figure in every `signoff run`. A
@@ -251,3 +252,73 @@ Found while drawing the core
      - dout is joined by a short track inside the discharge row's ring, the cascode order keeps m2
        off the dout track, and dis_b is routed next to its inverter (13 fF).
      - rampstart_growth row.
+
+Review of the drawn channel
+---------------------------
+
+The landed channel with its drawn core was read from its netlists and plots and run outside CI: the
+inl deck at 16 other trigger phases, a 300-sample estimate of the charge and discharge currents, and
+one conv run at tt for its cost. The plan's next steps were reviewed at the same time, and two of
+those findings (5 and 6 below) bear on this channel as it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The channel's gain Ichg/Idis spread 2.3% rms over 300 fixed-seed samples at tt, because the
+       discharge reference was one 1.03/3.7 PMOS (3.8 um2) on pbias. The new gain bench read 2.19%
+       rms over its 30 samples on the landed circuit.
+     - serious for a system without per-channel calibration
+     - The reference is eight 12.55/2.8 PMOS in series (281 um2), at the charge units' length and
+       1/128 of their W/L. The gain bench reads 0.57% rms over 30 samples at tt, ratio 129.7 to
+       132.4 (``signoff sim signoff/tac.toml gain --corner tt --samples 30`` on commit 40b242f).
+     - gain_spread row (sigma/mean at most 0.7%, 30 samples at tt).
+   * - 2
+     - ndis took about 18 us to settle after power-up, 15.5 to 16.0 us in the new startup bench on
+       the landed circuit, because 0.5 uA charged the 32 long gates on ndis and the diode's gm left
+       a time constant of 0.7 to 1.8 us.
+     - moderate
+     - A loop sets ndis: the reference stacks sit under cascodes, and their drain drives ndis through
+       a 40/1 lvt follower with a 40 uA sink. A timer holds the loop's compensation node at vdd for
+       about 1.2 us after the supply starts, so ndis settles from above, and then turns the start-up
+       switch off for good. The discharge current settles within 1% in 3.39, 3.44 and 2.80 us at tt,
+       ss_cold and ff_hot (commit 40b242f). The 2 us aimed at is not met, because the reference
+       stacks lag 42 deg at the loop's 400 kHz crossover. The follower's sink raises the channel's
+       power at tt from 0.231 to 0.303 mW.
+     - discharge_startup row (at most 5 us, every corner) and startup_switch_off row (the switch's
+       current at the end of the run, within 50 pA).
+   * - 3
+     - At 16 trigger phases of (k + 0.8) T/16 the held voltage in range 0 stepped by 0.05 to 0.14
+       LSB where the interval crosses 1.5T, as if a charge that contains the falling clock edge got
+       0.2 fC more.
+     - minor
+     - None in the circuit. The step is an error of ngspice's time-step control while the charge
+       path settles, which the falling edge's extra time points make smaller. It falls to 0.003 LSB
+       at reltol 1e-6, where phases on either side of the edge end their charges 0.002 fC apart
+       (doc/failures.rst, "Held-voltage step at 1.5 periods came from the time-step control", runs
+       on commit aa32601). The inl bench takes the trigger's place in each sixteenth as its
+       phase_fraction parameter.
+     - inl and inl_fine rows, which include the error; the failure note.
+   * - 4
+     - The CI's simulations took about 390 core-minutes, and a host with two cores must finish CI
+       within 120 minutes. Removing the kit cells' whole cost would give at most a 2.1 times cut.
+     - serious
+     - The profile of a conv run, the settings that cut it and their accuracy are in
+       doc/simulation.rst: the code and valid pins without kit buffers, KLU, and longer step caps
+       where the clock edges leave the steps long. A conv run at tt takes 502 s of CPU against 796
+       s for the landed deck, started together on the same host.
+     - the clean-clone CI run under ``taskset -c 0,1`` named in the README.
+   * - 5
+     - A start-up aid for ndis that senses ndis and stops at a level would have to stop within 1 to 3
+       mV of it at every corner and sample; one that stops short leaves Idis 12 to 18% low for
+       microseconds, and one that stops above the level keeps raising Idis.
+     - serious
+     - The start-up switch ends by time, from the supply ramp, and the loop of finding 2 settles the
+       rest. The switch's current after start-up is 0.0036 pA at worst (ff_hot, commit 40b242f).
+     - startup_switch_off row at every corner.
