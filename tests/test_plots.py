@@ -10,13 +10,13 @@ import matplotlib
 import numpy as np
 import pytest
 
+from synthetic import bus, clock, digital, write_wrdata
 from tac import plots
 from tac.waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
 T0 = 6.25e-9
 T1 = 25e-9
-EDGE = 100e-12
 PHASES = (0, 5, 10, 15)
 GAIN = 40e6
 RUN = "synthetic run"
@@ -29,37 +29,6 @@ CODES = {
 }
 DELAYS = {"tt": (160, 180), "ss_cold": (171, 194), "ff_hot": (150, 166)}
 MODEL_ERRORS = {"tt": (0, 1, 0, -1), "ss_cold": (1, 0, 0, 0), "ff_hot": (0, 0, -1, 0)}
-
-
-def digital(crossing_times, vdd, first_level=0.0):
-    # Centre a straight edge on each crossing, so the crossings read back exactly
-    time, level = [0.0], [first_level]
-    for crossing in np.sort(crossing_times):
-        time += [crossing - EDGE / 2, crossing + EDGE / 2]
-        level += [level[-1], vdd - level[-1]]
-    return np.array(time), np.array(level)
-
-
-def clock(edges, period, vdd):
-    return digital(np.concatenate((edges, edges + period / 2)), vdd)
-
-
-def bus(changes, vdd):
-    waves = {}
-    for bit in range(8):
-        levels = [0] + [code >> bit & 1 for _, code in changes]
-        flips = [when for (when, _), old, new in zip(changes, levels, levels[1:]) if old != new]
-        waves[f"code{bit}"] = digital(flips, vdd)
-    return waves
-
-
-def write_wrdata(path, stop, columns):
-    grid = np.unique(np.concatenate([[0.0, stop]] + [time for time, _ in columns.values()]))
-    table = [grid] + [np.interp(grid, time, level) for time, level in columns.values()]
-    lines = [" ".join(["time", *columns])]
-    lines += [" ".join(f"{value:.15e}" for value in row) for row in np.transpose(table)]
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
 
 
 def interval_of(period, phase):

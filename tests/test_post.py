@@ -9,6 +9,8 @@ import numpy as np
 import pytest
 from scipy.special import sici
 
+import synthetic
+from synthetic import write_wrdata
 from tac import post
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,34 +21,15 @@ EDGE = 100e-12
 
 
 def digital(crossing_times, first_level=0.0, edge=EDGE):
-    # Centre a symmetric edge on each crossing so integrals and crossings stay exact
-    time, level = [0.0], [first_level]
-    for crossing in np.sort(crossing_times):
-        time += [crossing - edge / 2, crossing + edge / 2]
-        level += [level[-1], VDD - level[-1]]
-    return np.array(time), np.array(level)
+    return synthetic.digital(crossing_times, VDD, first_level, edge)
 
 
 def clock_wave(edges, period):
-    return digital(np.concatenate((edges, edges + period / 2)))
+    return synthetic.clock(edges, period, VDD)
 
 
 def bus_waves(changes):
-    # Drive code0..code7 from a list of (time, code), starting at code 0
-    waves = {}
-    for bit in range(8):
-        levels = [0] + [code >> bit & 1 for _, code in changes]
-        flips = [when for (when, _), old, new in zip(changes, levels, levels[1:]) if old != new]
-        waves[f"code{bit}"] = digital(flips)
-    return waves
-
-
-def write_wrdata(path, stop, columns):
-    grid = np.unique(np.concatenate([[0.0, stop]] + [time for time, _ in columns.values()]))
-    table = [grid] + [np.interp(grid, time, level) for time, level in columns.values()]
-    lines = [" ".join(["time", *columns])]
-    lines += [" ".join(f"{value:.15e}" for value in row) for row in np.transpose(table)]
-    path.write_text("\n".join(lines) + "\n")
+    return synthetic.bus(changes, VDD)
 
 
 def run_post(bench, folder, vdd=VDD):
