@@ -206,3 +206,100 @@ of the two ss_cold decks with the comparator output saved as well.
      - 6.9871 ps, 10.004 ps
 
 Power lost 0.06 uW with the output buffers, which switched the code pins from vdd.
+
+Result
+------
+
+The landed conv deck and cells and the new ones ran side by side at tt, started together on the same
+host, each on a core of its own while other runs shared the machine. The landed run took 823 s of
+CPU and the new one 484 s, 1.7 times less. In an earlier pair, with more runs sharing the host, they
+took 796 s and 502 s. The new run takes 64,331 accepted points in place of 81,236 and 229,240
+Newton iterations in place of 262,599 (3.6 a point, since the longer steps need more). Loading the
+devices takes 1.61 ms an iteration in place of 2.23 ms, and the factorisation 59 s in place of 103
+s. A range-1 ramp period now takes 32 points and a range-0 one 25.
+
+The review's host took 1,161 s of CPU for the landed conv run at tt, with the same 81,236 points,
+so this host runs the landed deck about 1.4 times as fast as that one.
+
+Settings of the first profile
+-----------------------------
+
+The first profile, on commit 4d71e69 with the schematic core, gave the settings that the decks still
+carry. It found that ngspice cuts trtol from 7 to 1 whenever a deck holds XSPICE devices (the run
+log says "Reducing trtol to 1 for xspice 'A' devices"), and that in conv the 160 MHz clock ran from
+time zero and forced short steps all through range 1. Its tac run took 72 s and its conv run 923 s.
+
+Changes of the first profile
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Benches
+     - Reason
+   * - ``set xtrtol=7`` before the transient
+     - tac, inl, conv, settle, discard, abort
+     - gives back ngspice's default truncation tolerance
+   * - ``.option reltol=1e-3`` (the landed 1e-4 stays in signoff/tac.toml)
+     - tac, conv, settle, discard, abort
+     - their figures are codes, counts and power, which it does not move (table below); inl keeps
+       1e-4, because 1e-3 moved its held voltages by up to 0.35 LSB
+   * - The fast clock starts two of its periods before the clock switch
+     - conv
+     - the clock at the pin is unchanged, edge for edge
+
+On that schematic a 2 ns step cap in conv gave 16% fewer points but no shorter run, so conv kept 1
+ns then. It is 4 ns now, for the reasons above.
+
+The window bench now loads chg with the core itself, which made each of its transients several
+times slower. Its trigger steps cover 200 ps on either side of the edge in place of 400 ps, since
+the window_boundary row bounds the boundary at 100 ps, and its step cap was 50 ps in place of 20 ps (200 ps now).
+At tt the boundary came out at 6.98 ps with either cap and the band at 10 ps, and a corner takes
+about 4.3 minutes.
+
+Their accuracy
+~~~~~~~~~~~~~~
+
+Each setting was checked on the landed circuit (commit 4d71e69) against the landed settings, at tt
+and ss_cold, from the same decks. "Before" is the landed setting, "after" is the new one.
+
+.. list-table:: conv codes, range 0 then range 1, k = 0, 5, 10, 15
+   :header-rows: 1
+
+   * - Corner
+     - Before
+     - xtrtol 7 and reltol 1e-3
+     - also the fast clock start and the shorter slots
+   * - tt
+     - 194 155 115 75, 190 150 110 70
+     - equal
+     - equal
+   * - ss_cold
+     - 195 157 117 78, 189 150 110 71
+     - equal
+     - equal
+
+.. list-table:: inl held voltages, largest difference of the 16 from the landed settings
+   :header-rows: 1
+
+   * - Corner
+     - xtrtol 7 (kept)
+     - reltol 1e-3
+     - both
+   * - tt
+     - 0.035 LSB
+     - 0.037 LSB
+     - 0.21 LSB
+   * - ss_cold
+     - 0.046 LSB
+     - 0.11 LSB
+     - 0.35 LSB
+
+Slots ten cycles shorter in conv (128 t/T + 35 cycles) kept every code at tt and ss_cold on the
+landed circuit, but on the extracted core one mismatch sample left only four cycles from valid to
+the next trigger, the trigger came before the control had re-armed, and a conversion was lost. The
+slots stay at 128 t/T + 45 cycles.
+
+The tac bench at tt gave code 134 and 0.2264 mW with every combination of the two tolerances, and
+settle and discard at tt gave the same codes and counts before and after (130, 130 and 130).
