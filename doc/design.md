@@ -36,7 +36,11 @@ capacitor at vdd until a timer in tac_bias runs out, about 1.2 us after the supp
 then settles from above. The discharge current is within 1% in 2.8 to 3.4 us from the start of the
 ramp (startup bench at the three corners on commit 40b242f). Passing the stacks' noise up to the
 crossover raises the discharge part of the timing noise from 2.4 to 3.2 ps and the total from 7.40
-to 7.67 ps (noise bench at tt on commits 0e67a95 and 40b242f).
+to 7.67 ps (noise bench at tt on commits 0e67a95 and 40b242f). The kit's xhigh poly model gives the
+loop's 100 kOhm about a twentieth of its thermal noise voltage in ngspice (a .noise probe of the
+resistor alone against a plain 100 kOhm: 1.9 against 40.7 nV/rtHz). With a plain 100 kOhm in its
+place, a copy of the noise deck at tt reads 7.75 ps (discharge part 3.40 ps), so the bench reads
+0.07 ps low.
 
 The steering pair is high-threshold, so the switch that carries the charge current stays saturated
 up to the ramp top at every corner and src sits flat at 1.24 to 1.33 V. At the ss_cold ramp top src
