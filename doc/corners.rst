@@ -260,6 +260,12 @@ fs_cold_lv the ramp start loses about 4 mV more in range 0 than at the other cor
 both levels, so it moves the offset and not the linearity (growth 0.012%); it was not examined
 further.
 
+The discharge bias of commit 40b242f, with its follower loop and timed start-up switch, was run
+after that with the startup bench alone at the eight crossed corners (``signoff sim
+corners/crossed.toml startup``). The discharge current came within 1% in 2.15 to 3.94 us against
+the 5 us of the discharge_startup row, the charge current in 1.66 to 1.73 us, and the start-up
+switch was off at every corner. The table above is from the earlier bias.
+
 What failed: charge droop at fs
 -------------------------------
 
