@@ -221,6 +221,83 @@ s. A range-1 ramp period now takes 32 points and a range-0 one 25.
 The review's host took 1,161 s of CPU for the landed conv run at tt, with the same 81,236 points,
 so this host runs the landed deck about 1.4 times as fast as that one.
 
+Two-core CI run
+---------------
+
+The proof that CI lands on a host with two cores is a clean clone of commit ab25127 run by ``.ci/run``
+under ``taskset -c 0,1``, with an empty HOME and CI=true (attempt 1, on 2026-12-21, on the 8-core host
+of this page). From its 42nd to its 65th minute a second clean-clone run shared the host on two other
+cores and was then stopped, and the conv runs of that span took 9 to 10 minutes against 8.7 before.
+
+It was still running after 133 minutes, against the 110 allowed. The table gives the benches that had finished by then.
+
+.. list-table:: Core-minutes by bench in attempt 1, summed from its run folders (``make budget``)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+   * - conv
+     - 13
+     - 128.3
+   * - model
+     - 3
+     - 41.3
+   * - window
+     - 3
+     - 24.2
+   * - inl
+     - 3
+     - 15.8
+   * - settle
+     - 3
+     - 13.2
+   * - discard
+     - 3
+     - 12.3
+   * - abort
+     - 3
+     - 9.6
+   * - flow
+     - 1
+     - 4.7
+   * - steer
+     - 4
+     - 4.6
+   * - tac
+     - 3
+     - 3.8
+   * - startup
+     - 3
+     - 1.8
+   * - rampstart
+     - 2
+     - 1.5
+   * - idis
+     - 3
+     - 0.8
+   * - stab
+     - 3
+     - 0.3
+   * - ctrl
+     - 1
+     - 0.1
+   * - noise
+     - 1
+     - 0.1
+   * - total
+     - 52
+     - 262.4
+
+conv and the model bench take two thirds of the time. Both convert eight times at every corner, and
+conv does so for ten mismatch samples as well. In those runs the time follows the clock: every edge
+costs about 13 points through the source's breakpoints, and while the channel is armed the window's
+replica flip-flop, clear pulse, FF1 and FF2 switch on every edge. The window's 180 kit transistors
+are 46% of the 393 transistors of a channel bench, and they sit still through the ramps. The settings that would cut
+the rest (bypass, trap, merged breakpoints, looser truncation) moved codes or held voltages, so the
+next cut has to come from the channel itself, for example a window that stops clocking its replica
+path while it waits for a trigger.
+
 Settings of the first profile
 -----------------------------
 

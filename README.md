@@ -102,11 +102,11 @@ Magic's full rules, matches its schematic in LVS, and catches its planted layout
 Power is taken from the whole vdd current, kit cells and switch buffers included, from the trigger
 to valid. Noise is an estimate from .noise.
 
-Three of the four planted faults are caught in that run: one discharge unit doubled (the typical
-function row reads -30 LSB), the saturation compare off by one (two failures in the control bench)
-and a missing drain contact (LVS). The fourth, the regulation loop's compensation left out, is not
-caught, because the loop keeps 60.7 to 65.9 degrees of phase margin without it, and it stands in
-signoff/pending. No row of the specification fails.
+Five faults are planted. Four are caught: one discharge unit doubled (the typical function row),
+the saturation compare off by one (the control bench), a missing drain contact (LVS) and a dump
+switch of the discharge source wired to the wrong range polarity (the discharge ratio row, at every
+corner). The fifth, the regulation loop's compensation left out, is not caught, because the loop
+keeps 60.7 to 65.9 degrees of phase margin without it, and it stands in signoff/pending.
 
 ## Using it
 
@@ -147,9 +147,14 @@ bench of signoff/tac.toml runs on the extracted core, so `make tac` and `make sw
 ## Design
 
 The blocks, the conversion control, the benches and the layout are described in doc/design.md and
-doc/control.rst. The clean-clone run of `.ci/run` on commit 3542f4e took 57 minutes on 8 cores
-(exit 0), on a host about twice as slow as that of the earlier runs, and doc/simulation.rst breaks the
-time down by bench.
+doc/control.rst. doc/simulation.rst gives the profile of a conv run, the simulator settings that cut
+it with their accuracy, and the time of each bench in CI.
+
+CI has not yet been shown to land on a host with two cores within 110 minutes. The clean-clone run of
+`.ci/run` on commit ab25127 under `taskset -c 0,1`, with an empty HOME (attempt 1), was still running after 133 minutes, with conv's 13 runs at 128 core-minutes and the model bench's three at 41. A conv
+run at tt takes 484 s of CPU against 823 s for the landed deck of commit 0e67a95, started together on
+this host, which runs the landed deck about 1.4 times as fast as the host of the review's 1,161 s.
+The miss stands in signoff/pending as ci_two_cores.
 
 ## Documents
 
