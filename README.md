@@ -45,52 +45,57 @@ clock edges less a pedestal of 64, so intervals from T to 2T land near codes 64 
 ## Results
 
 The tables are the specification tables of `signoff run` in the clean-clone run of `.ci/run` on
-commit 3542f4e (2026-12-20, exit 0, SIGNOFF OPEN for signoff/tac.toml and SIGNOFF PASS for
-signoff/tac_core.toml). The datasheet (doc/datasheet.rst) gives the same run's figures corner by
-corner, with the timing of a conversion and the curves. Every transistor row of the channel runs on
+commit ab25127 under `taskset -c 0,1` (2026-12-21, attempt 1 of the two-core proof, SIGNOFF OPEN for
+signoff/tac.toml with every row met and the compensation fault not caught). The datasheet
+(doc/datasheet.rst) gives the figures of the earlier run of commit 3542f4e corner by corner, with the
+timing of a conversion and the curves. Every transistor row of the channel runs on
 the extracted netlist of tac_core (capacitance only), with tac_bias, tac_comp, tac_window and the
 control's buffers from their schematics, which carry junction areas and estimated wire loads. In
 that run signoff's status text reads "met on the schematic" for these rows although the core is
 extracted. Here signoff's Where column is named Corner, and the Where column says what each row ran
 on: the extracted core, the model, the control's RTL in Icarus around the model, or the control
 routed by the stock flow. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, low MIM) and
-ff_hot (1.98 V, 70 C, high MIM), and the mismatch row has 10 fixed-seed samples at tt.
+ff_hot (1.98 V, 70 C, high MIM), the slope-ratio mismatch row has 10 fixed-seed samples at tt, and
+the gain spread row 30.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Status | Where |
 |---|---|---|---|---|---|---|---|---|
 | Code error of one range-0 conversion at 1.5 clock periods, typical | at least -16, at most 16 | 13 | LSB | tt | 13 | 13 | met | extracted core |
-| Code error of one range-0 conversion at 1.5 clock periods | at least -40, at most 40 | 15 | LSB | ff_hot | 13 | 15 | met | extracted core |
-| Analog channel power, range 0, 1.8 V, 27 C | at most 0.6 | 0.23057 | mW | tt | 0.23057 | 0.23057 | met | extracted core |
-| INL, range 0, end-of-charge voltage, gain and offset fitted, no trim | at most 2 | 0.10069 | LSB | ss_cold | 0.025316 | 0.10069 | met | extracted core |
-| INL, range 0, end-of-charge voltage (stretch) | at most 0.5 | 0.10069 | LSB | ss_cold | 0.025316 | 0.10069 | met (stretch) | extracted core |
+| Code error of one range-0 conversion at 1.5 clock periods | at least -40, at most 40 | 16 | LSB | ss_cold | 9 | 16 | met | extracted core |
+| Analog channel power, range 0, 1.8 V, 27 C | at most 0.6 | 0.30297 | mW | tt | 0.30297 | 0.30297 | met | extracted core |
+| INL, range 0, end-of-charge voltage, gain and offset fitted, no trim | at most 2 | 0.10075 | LSB | ss_cold | 0.025328 | 0.10075 | met | extracted core |
+| INL, range 0, end-of-charge voltage (stretch) | at most 0.5 | 0.10075 | LSB | ss_cold | 0.025328 | 0.10075 | met (stretch) | extracted core |
 | Smallest code step between the four full conversions, both ranges | at least 1 | 40 | LSB | tt | 40 | 41 | met | extracted core |
-| Code slope ratio, range 0 over range 1, no trim | at least 3.88, at most 4.12 | 3.9618 |  | ff_hot | 3.9618 | 4.0096 | met | extracted core |
-| Code slope ratio, range 0 over range 1, fixed-seed mismatch | at least 3.88, at most 4.12 | 4.0592 |  | tt sample 5 | 3.9419 | 4.0592 | met | extracted core |
-| Full-scale conversion time, range 0 | at most 2 | 1.7665 | us | ff_hot | 1.7485 | 1.7665 | met | extracted core |
-| Full-scale conversion time, range 1 | at most 7.5 | 6.9805 | us | ff_hot | 6.8244 | 6.9805 | met | extracted core |
-| Input-referred timing noise, range 0, estimate from .noise | at most 15 | 7.3962 | ps | tt | 7.3962 | 7.3962 | met | extracted core |
-| Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp | at least 45 | 90.304 | deg | ss_cold | 90.304 | 95.996 | met | extracted core |
-| Supply ramp to charge current within 1% of final | at most 2 | 1.7307 | us | ss_cold | 1.6783 | 1.7307 | met | extracted core |
-| Model against transistors, four full conversions in each range | at most 1 | 1 | LSB | ss_cold | 0 | 1 | met | model and extracted core |
-| DNL on the model (stretch) | at most 0.3 | 0.041723 | LSB | ss_cold | 0.02602 | 0.041723 | met (stretch) | model |
+| Code slope ratio, range 0 over range 1, no trim | at least 3.88, at most 4.12 | 4.029 |  | ss_cold | 4 | 4.029 | met | extracted core |
+| Code slope ratio, range 0 over range 1, fixed-seed mismatch | at least 3.88, at most 4.12 | 4.0394 |  | tt sample 4 | 3.9808 | 4.0394 | met | extracted core |
+| Full-scale conversion time, range 0 | at most 2 | 1.7712 | us | ss_cold | 1.7246 | 1.7712 | met | extracted core |
+| Full-scale conversion time, range 1 | at most 7.5 | 6.9028 | us | ss_cold | 6.7971 | 6.9028 | met | extracted core |
+| Input-referred timing noise, range 0, estimate from .noise | at most 15 | 7.6748 | ps | tt | 7.6748 | 7.6748 | met | extracted core |
+| Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp | at least 45 | 90.301 | deg | ss_cold | 90.301 | 95.988 | met | extracted core |
+| Supply ramp to charge current within 1% of final | at most 2 | 1.7032 | us | ss_cold | 1.6595 | 1.7032 | met | extracted core |
+| Model against transistors, four full conversions in each range | at most 1 | 1 | LSB | tt | 0 | 1 | met | model and extracted core |
+| DNL on the model (stretch) | at most 0.3 | 0.030468 | LSB | ff_hot | 0.024 | 0.030468 | met (stretch) | model |
 | Self-checking control bench around the model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | Unknown outputs after reset, Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and model |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 | 0.5038 | ns | tt | 0.5038 | 0.5038 | met | routed control |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 | 0.2077 | ns | tt | 0.2077 | 0.2077 | met | routed control |
 | Routing violations after detailed routing | at most 0 | 0 |  | tt | 0 | 0 | met | routed control |
-| First range-0 code after a change from range 1, against a settled code at the same interval | at least -1, at most 1 | 0 | LSB | tt | 0 | 0 | met | extracted core |
+| First range-0 code after a change from range 1, against a settled code at the same interval | at least -1, at most 1 | 1 | LSB | ss_cold | 0 | 1 | met | extracted core |
 | Valid pulses from a trigger in the first cycle after arming | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core |
 | Stops raised by the trigger in the arming cycle, so the discard case really ran | at least 1 | 1 |  | tt | 1 | 1 | met | extracted core |
-| Window decision boundary after the clock edge | at least -100, at most 100 | 17.199 | ps | ff_hot | -3.2754 | 17.199 | met | extracted core |
+| Window decision boundary after the clock edge | at least -100, at most 100 | 17.199 | ps | ff_hot | -3.254 | 17.199 | met | extracted core |
 | Valid pulses from a conversion aborted by rst_n in the ramp | at most 0 | 0 |  | tt | 0 | 0 | met | extracted core |
-| Capacitor against the replica before the next charge, after a reset in the ramp | at most 0.98 | 1.5882e-05 | mV | ss_cold | 1.0405e-06 | 1.5882e-05 | met | extracted core |
-| Code error of the conversion after a reset in the ramp | at least -40, at most 40 | 15 | LSB | ff_hot | 13 | 15 | met | extracted core |
-| Charge current at the corner's ramp top against the start of the measured half | at least -0.5, at most 0.5 | 0.30766 | % | ss_cold | 0.021064 | 0.30766 | met | extracted core |
-| Charge current at the ramp top against the start of the measured half, slow at 70 C | at least -0.5, at most 0.5 | 0.32603 | % | ss_cold temp=70 | 0.32603 | 0.32603 | met | extracted core |
-| Discharge current of range 0 over range 1, against 4, over the real ramp | at least -0.2, at most 0.2 | -0.035159 | % | ff_hot | -0.035159 | -0.0002687 | met | extracted core |
-| Discharge current change over the range-0 ramp | at least -0.3, at most 0.3 | 0.10271 | % | ff_hot | 0.046902 | 0.10271 | met | extracted core |
-| Discharge current change over the range-1 ramp | at least -0.3, at most 0.3 | 0.050739 | % | ff_hot | 0.026137 | 0.050739 | met | extracted core |
-| Growth of the ramp-start loss with the held level, range 0 less range 1 | at least -0.1, at most 0.1 | 0.059782 | % | ff_hot | -0.055163 | 0.059782 | met | extracted core |
+| Capacitor against the replica before the next charge, after a reset in the ramp | at most 0.98 | 3.2128e-05 | mV | ff_hot | 8.548e-07 | 3.2128e-05 | met | extracted core |
+| Code error of the conversion after a reset in the ramp | at least -40, at most 40 | 16 | LSB | ss_cold | 10 | 16 | met | extracted core |
+| Charge current at the corner's ramp top against the start of the measured half | at least -0.5, at most 0.5 | 0.30931 | % | ss_cold | 0.021223 | 0.30931 | met | extracted core |
+| Charge current at the ramp top against the start of the measured half, slow at 70 C | at least -0.5, at most 0.5 | 0.32702 | % | ss_cold temp=70 | 0.32702 | 0.32702 | met | extracted core |
+| Discharge current of range 0 over range 1, against 4, over the real ramp | at least -0.2, at most 0.2 | 0.010079 | % | ss_cold | -0.0052119 | 0.010079 | met | extracted core |
+| Discharge current change over the range-0 ramp | at least -0.3, at most 0.3 | -0.019793 | % | ff_hot | -0.019793 | 0.013135 | met | extracted core |
+| Discharge current change over the range-1 ramp | at least -0.3, at most 0.3 | 0.050015 | % | ff_hot | 0.02203 | 0.050015 | met | extracted core |
+| Growth of the ramp-start loss with the held level, range 0 less range 1 | at least -0.1, at most 0.1 | 0.058592 | % | ff_hot | -0.047854 | 0.058592 | met | extracted core |
+| Charge over discharge current, range 0, spread over fixed-seed mismatch | at most 0.007 | 0.0056907 |  | tt, sigma/mean of 30 samples | 0.0056907 | 0.0056907 | met | extracted core |
+| Supply ramp to discharge current within 1% of final | at most 5 | 3.4409 | us | ss_cold | 2.8011 | 3.4409 | met | extracted core |
+| Current of the discharge bias start-up switch at the end of the start-up run | at least -50, at most 50 | -0.0035649 | pA | ff_hot | -0.0035649 | -1.7334e-07 | met | extracted core |
 
 The drawn core alone (signoff/tac_core.toml) has zero DRC errors in the kit's KLayout deck and in
 Magic's full rules, matches its schematic in LVS, and catches its planted layout fault:
