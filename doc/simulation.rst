@@ -229,7 +229,9 @@ under ``taskset -c 0,1``, with an empty HOME and CI=true (attempt 1, on 2026-12-
 of this page). From its 42nd to its 65th minute a second clean-clone run shared the host on two other
 cores and was then stopped, and the conv runs of that span took 9 to 10 minutes against 8.7 before.
 
-It was still running after 133 minutes, against the 110 allowed. The table gives the benches that had finished by then.
+It exited 0 after 150 minutes, against the 110 allowed, with SIGNOFF OPEN for signoff/tac.toml (every row met, the
+compensation fault not caught) and SIGNOFF PASS for signoff/tac_core.toml. ``make check`` took 149 of those minutes,
+and the simulation runs of both configurations, fault reruns included, add up to 290 core-minutes.
 
 .. list-table:: Core-minutes by bench in attempt 1, summed from its run folders (``make budget``)
    :header-rows: 1
@@ -249,6 +251,9 @@ It was still running after 133 minutes, against the 110 allowed. The table gives
    * - inl
      - 3
      - 15.8
+   * - core
+     - 3
+     - 13.5
    * - settle
      - 3
      - 13.2
@@ -258,38 +263,41 @@ It was still running after 133 minutes, against the 110 allowed. The table gives
    * - abort
      - 3
      - 9.6
+   * - rampstart
+     - 3
+     - 8.9
+   * - tac
+     - 4
+     - 6.1
    * - flow
      - 1
      - 4.7
    * - steer
      - 4
      - 4.6
-   * - tac
-     - 3
-     - 3.8
+   * - gain
+     - 30
+     - 3.0
+   * - idis
+     - 6
+     - 2.2
    * - startup
      - 3
      - 1.8
-   * - rampstart
-     - 2
-     - 1.5
-   * - idis
-     - 3
-     - 0.8
    * - stab
-     - 3
-     - 0.3
+     - 6
+     - 0.6
    * - ctrl
-     - 1
-     - 0.1
+     - 2
+     - 0.2
    * - noise
      - 1
      - 0.1
    * - total
-     - 52
-     - 262.4
+     - 94
+     - 290.4
 
-conv and the model bench take two thirds of the time. Both convert eight times at every corner, and
+conv and the model bench take three fifths of the time. Both convert eight times at every corner, and
 conv does so for ten mismatch samples as well. In those runs the time follows the clock: every edge
 costs about 13 points through the source's breakpoints, and while the channel is armed the window's
 replica flip-flop, clear pulse, FF1 and FF2 switch on every edge. The window's 180 kit transistors

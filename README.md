@@ -102,7 +102,7 @@ Magic's full rules, matches its schematic in LVS, and catches its planted layout
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Status | Where |
 |---|---|---|---|---|---|---|---|---|
-| INL of the end-of-charge voltage, range 0, drawn core alone, gain and offset fitted, no trim | at most 2 | 0.03467 | LSB | ss_cold | 0.0019672 | 0.03467 | met | extracted core |
+| INL of the end-of-charge voltage, range 0, drawn core alone, gain and offset fitted, no trim | at most 2 | 0.034838 | LSB | ss_cold | 0.0019673 | 0.034838 | met | extracted core |
 
 Power is taken from the whole vdd current, kit cells and switch buffers included, from the trigger
 to valid. Noise is an estimate from .noise.
@@ -156,7 +156,7 @@ doc/control.rst. doc/simulation.rst gives the profile of a conv run, the simulat
 it with their accuracy, and the time of each bench in CI.
 
 CI has not yet been shown to land on a host with two cores within 110 minutes. The clean-clone run of
-`.ci/run` on commit ab25127 under `taskset -c 0,1`, with an empty HOME (attempt 1), was still running after 133 minutes, with conv's 13 runs at 128 core-minutes and the model bench's three at 41. A conv
+`.ci/run` on commit ab25127 under `taskset -c 0,1`, with an empty HOME (attempt 1), exited 0 after 150 minutes, and its simulations add up to 290 core-minutes, with conv's 13 runs at 128 and the model bench's three at 41. A conv
 run at tt takes 484 s of CPU against 823 s for the landed deck of commit 0e67a95, started together on
 this host, which runs the landed deck about 1.4 times as fast as the host of the review's 1,161 s.
 The miss stands in signoff/pending as ci_two_cores.
