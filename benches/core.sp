@@ -4,6 +4,7 @@ TAC core, end-of-charge voltage over 16 charge times
 .include ../spice/tac_bias.spice
 .include ../spice/tac_comp.spice
 
+* The first charge time; the control section steps it by T/16
 .param charge_index=0
 .param charge_time={6.25n + (charge_index + 0.5)*6.25n/16}
 
@@ -34,11 +35,22 @@ Xcomp vdd 0 nbias cap rep trip tac_comp
 .control
 set wr_singlescale
 set wr_vecnames
+
+* The charge time moves by altering the steering source, so the netlist is
+* read and expanded once. The 15 ps step cap holds the 16 voltages within
+* 0.04 mV (0.02 LSB) of a 10 ps cap at tt and ss_cold (doc/simulation.rst).
+let chg_pulse = @vchg[pulse]
+let chg_low = chg_pulse[0]
+let chg_high = chg_pulse[1]
+let chg_delay = chg_pulse[2]
+let chg_rise = chg_pulse[3]
+let chg_fall = chg_pulse[4]
+let chg_period = chg_pulse[6]
 let index = 0
 while index < 16
-  alterparam charge_index = $&index
-  reset
-  tran 10p 60n
+  let chg_width = chg_pulse[5] + index*6.25e-9/16
+  alter @vchg[pulse] = [ $&chg_low $&chg_high $&chg_delay $&chg_rise $&chg_fall $&chg_width $&chg_period ]
+  tran 15p 60n
   let chg = v(chg)
   let cap = v(cap)
   let rep = v(rep)

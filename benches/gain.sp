@@ -40,13 +40,25 @@ let discharge_times = vector(2)
 let discharge_times[0] = 1.5u
 let discharge_times[1] = 3u
 
+* The range and the windows change by altering their sources, so the netlist
+* is read and expanded once; the edges are those of the sources above
+let supply = @vdd[dc]
+let parked = 200n
+
 foreach range 0 1
   let charge_time = charge_times[$range]
   let discharge_time = discharge_times[$range]
-  let stop_time = 2*200n + charge_time + discharge_time
-  alterparam range_select = $range
-  alterparam charge = $&charge_time
-  reset
+  let stop_time = 2*parked + charge_time + discharge_time
+  let rng_level = $range*supply
+  alter vrng dc = $&rng_level
+  let chg_on = parked + 1n
+  let chg_end = parked + charge_time
+  let chg_off = chg_end + 1n
+  let dis_start = 2*parked + charge_time
+  let dis_on = dis_start + 1n
+  alter @vchg[pwl] = [ 0 0 $&parked 0 $&chg_on $&supply $&chg_end $&supply $&chg_off 0 ]
+  alter @vchgb[pwl] = [ 0 $&supply $&parked $&supply $&chg_on 0 $&chg_end 0 $&chg_off $&supply ]
+  alter @vdis[pwl] = [ 0 0 $&dis_start 0 $&dis_on $&supply ]
 
   * replica level with both sources parked
   alter vcap dc = 0

@@ -4,7 +4,6 @@ TAC window decision sweep across a clock edge
 
 .param tclk=6.25n
 .param tedge={2n + tclk}
-.param toff=0
 
 * Supplies
 vsup vdd 0 {vdd}
@@ -13,7 +12,7 @@ vgnd vss 0 0
 * Clock and trigger through 1 kOhm
 vclk clk_src 0 pulse(0 {vdd} {2n - 50p} 100p 100p {tclk/2 - 100p} {tclk})
 rclk clk_src clk 1k
-vtrig trig_src 0 pulse(0 {vdd} {tedge - 50p + toff} 100p 100p 2n 1u)
+vtrig trig_src 0 pulse(0 {vdd} {tedge - 50p} 100p 100p 2n 1u)
 rtrig trig_src trig 1k
 
 * Control inputs as kit buffer outputs
@@ -54,14 +53,24 @@ let count = count_near + length(far)
 let probe = count_near
 let step = 0
 
+* The trigger moves by altering its source, so the netlist is read and
+* expanded once (a reset costs about 2 s of each 10 s transient)
+let trig_pulse = @vtrig[pulse]
+let trig_low = trig_pulse[0]
+let trig_high = trig_pulse[1]
+let trig_rise = trig_pulse[3]
+let trig_fall = trig_pulse[4]
+let trig_width = trig_pulse[5]
+let trig_period = trig_pulse[6]
+
 while step < count
   if step < count_near
     let offset = near[step]
   else
     let offset = far[step - count_near]
   end
-  alterparam toff = $&offset
-  reset
+  let trig_delay = trig_pulse[2] + offset
+  alter @vtrig[pulse] = [ $&trig_low $&trig_high $&trig_delay $&trig_rise $&trig_fall $&trig_width $&trig_period ]
   save trig clk chg stop vdd
   tran 200p 28.5n
 

@@ -122,6 +122,21 @@ Changes
    * - Step cap 200 ps in place of 50 ps
      - window
      - each of its 47 transients is 28.5 ns long, so the cap set much of the count
+   * - The trigger offset is stepped with ``alter`` on the trigger source, in place of
+       ``alterparam`` and ``reset``
+     - window
+     - a reset reads and expands the netlist again, about 2 s of each 10 s transient; the sources
+       and the offsets are the same
+   * - The charge time is stepped with ``alter`` on the steering source, and the step cap is 15 ps
+       in place of 10 ps (``tran 15p 60n`` in place of ``tran 10p 60n``)
+     - core
+     - with a 10 ps cap each of the 16 transients took about 6,000 points; a run took 2.6 to 2.9
+       minutes in place of 4.5 to 5, with four runs sharing the host; 20 and 25 ps moved the
+       voltages more (below)
+   * - The range and the steering windows are set with ``alter`` on their sources, in place of
+       ``alterparam`` and ``reset``
+     - gain
+     - two resets a run in each of its 30 samples; the windows are the same
 
 The landed settings stay as they were: ``set xtrtol=7`` in every deck with XSPICE devices, reltol
 1e-3 in the code benches and 1e-4 in inl and the configuration, and method gear.
@@ -206,6 +221,36 @@ of the two ss_cold decks with the comparator output saved as well.
      - 6.9871 ps, 10.004 ps
 
 Power lost 0.06 uW with the output buffers, which switched the code pins from vdd.
+
+The changes of the second pass (the ``alter`` loops of window, core and gain, and core's step cap)
+were checked with ``signoff sim`` of the new decks against the run folders of attempt 1 (commit
+ab25127), and with copies of the core deck for the caps that were not taken:
+
+.. list-table:: Second pass, before and after
+   :header-rows: 1
+
+   * - Bench
+     - Before (attempt 1)
+     - After
+   * - window, tt and ss_cold
+     - boundary 6.9871 and -3.2540 ps, band 10.004 and 0 ps
+     - equal
+   * - gain, 30 samples at tt
+     - every figure of every sample
+     - equal
+   * - core at tt, 16 held voltages
+     - 251.480 to 476.553 mV, INL 0.00693 LSB
+     - 0.007 to 0.014 mV higher (at most 0.007 LSB of 1.875 mV), INL 0.00699 LSB
+   * - core at ss_cold, 16 held voltages
+     - 278.235 to 525.471 mV, INL 0.0348 LSB
+     - 0.030 to 0.031 mV lower (0.015 LSB of 2.06 mV), INL 0.0348 LSB
+
+With ``alter`` alone, at the 10 ps cap, the core voltages were equal to within 0.002 mV at both
+corners. A 25 ps cap moved them 0.016 mV at tt but 0.115 mV (0.056 LSB) at ss_cold, and a 20 ps cap
+moved one of them by 0.03 mV at tt and tripled the INL there (0.0236 LSB); neither was taken. The
+inl bench keeps its ``alterparam`` and ``reset``: without a reset the control in d_cosim did not
+convert again after the first transient (825 points in place of 1,952), because it keeps its state
+and its time from one transient to the next.
 
 Result
 ------
@@ -305,6 +350,86 @@ are 46% of the 393 transistors of a channel bench, and they sit still through th
 the rest (bypass, trap, merged breakpoints, looser truncation) moved codes or held voltages, so the
 next cut has to come from the channel itself, for example a window that stops clocking its replica
 path while it waits for a trigger.
+
+Where a channel run spends its iterations
+-----------------------------------------
+
+After attempt 1 the tac deck that signoff wrote for tt in that run was run again by phase, with
+``rusage`` after each transient and the kit's compatibility mode of the signoff runs (``set
+ngbehavior=hsa``), on cores 2 to 7 of the host while cores 0 and 1 stayed free. The deck converts
+once in range 0: the trigger comes 16.5 periods after time zero and the run stops 250 periods
+later. The whole run took 8,106 points and 32,617 Newton iterations. Five shorter copies, stopped
+at 103, 120, 270, 700 and 1,140 ns, close to the ends of the phases, split them:
+
+.. list-table:: The tac run at tt by phase
+   :header-rows: 1
+
+   * - Phase
+     - Periods
+     - Points
+     - Iterations
+     - Iterations a point
+   * - reset and armed wait, to the trigger
+     - 16.5
+     - 755
+     - 3,801
+     - 5.0
+   * - charge
+     - 2.7
+     - 208
+     - 1,189
+     - 5.7
+   * - hold
+     - 24
+     - 650
+     - 2,444
+     - 3.8
+   * - ramp
+     - 139
+     - 3,507
+     - 10,953
+     - 3.1
+   * - done, settle and armed wait, to the end
+     - 83
+     - 2,986
+     - 14,230
+     - 4.8
+
+The ramp costs 78 iterations a period and the armed wait after it 171. In a copy whose window took
+its clock from a source held low after the ramp (the rest of the channel still clocked), the run
+took 24,333 iterations in place of 32,617, and the last phase 5,946 in place of 14,230: the
+window's clocking while armed is 58% of that phase. In a copy whose window saw no clock during the
+ramp only, the run took 30,851 iterations, 5.4% fewer, so the clock pin of the gated window costs
+little in the ramp.
+
+Two changes of the window were tried on copies of the same deck and not taken:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Iterations, points, analysis time
+     - Why not taken
+   * - A second gate that opens the window's clock only from the trigger on: the clock passes the
+       present gate, a dlygate4sd3 delay and a latch clock gate (dlclkp) opened by trig, chg,
+       first or stop, and the trigger passes a matching delay and latch gate
+     - 29,322 (10% fewer), 7,679, 70 to 75 s against 66 to 77 s
+     - the delay and the latch still switch on every edge while armed, and the 52 added transistors
+       are evaluated at every iteration of every phase, so a conversion gains almost nothing
+   * - The clock on the lower transistor of the clock gate, the trigger likewise on its gate
+     - 35,514 (9% more)
+     - more iterations
+
+A device costs about the same whether it switches or not. A copy of the tac deck with a second,
+unconnected copy of the window (180 more transistors) ran 148 s in place of 101 s, with the same
+iterations, in the kit's compatibility mode. The kit's mode also keeps only the model bin that each
+transistor uses (279 MB in place of 369 MB); without it the same deck ran in 69 s in place of 82 s,
+with the same points and iterations, but the mode is the kit's and signoff's, and stays.
+
+What attempt 1 measured was also slowed by other work on the host. The abort, settle and discard
+decks of its tt runs, run again on three other cores at once with the host otherwise idle, took
+107, 178 and 173 s where attempt 1 had taken 206, 254 and 212 s. The proof runs on a host with
+nothing else running.
 
 Settings of the first profile
 -----------------------------
