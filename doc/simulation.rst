@@ -162,7 +162,11 @@ held voltage 367.04 mV above the replica):
      - code 150, because it also merges the bridges' event times
    * - ``set xtrtol=10`` or ``14``
      - 4% or 9% fewer
-     - code 140, held voltage 0.5 or 0.1 mV low
+     - code 140, held voltage 0.5 or 0.1 mV low; tried again after attempt 2 on copies of the
+       decks of that run with signoff's start-up file: at ss_cold conv's range-0 code at k = 10
+       moved by two (165 to 163) and its run took 214,500 iterations against 226,233 but no less
+       time (723 s against 717 s); at tt abort's code moved from 139 to 140, while tac, settle and
+       discard kept their codes with 9 to 11% fewer iterations
    * - ``abstol=1e-10`` or ``vntol=1e-5``
      - 2% or 1% fewer
      - code 140
@@ -269,87 +273,120 @@ so this host runs the landed deck about 1.4 times as fast as that one.
 Two-core CI run
 ---------------
 
-The proof that CI lands on a host with two cores is a clean clone of commit ab25127 run by ``.ci/run``
-under ``taskset -c 0,1``, with an empty HOME and CI=true (attempt 1, on 2026-12-21, on the 8-core host
-of this page). From its 42nd to its 65th minute a second clean-clone run shared the host on two other
-cores and was then stopped, and the conv runs of that span took 9 to 10 minutes against 8.7 before.
+The proof that CI lands on a host with two cores is a clean clone run by ``.ci/run`` under ``taskset
+-c 0,1``, with an empty HOME and CI=true, on the 8-core host of this page. Two attempts are
+recorded, both on 2026-12-21:
 
-It exited 0 after 150 minutes, against the 110 allowed, with SIGNOFF OPEN for signoff/tac.toml (every row met, the
-compensation fault not caught) and SIGNOFF PASS for signoff/tac_core.toml. ``make check`` took 149 of those minutes,
-and the simulation runs of both configurations, fault reruns included, add up to 290 core-minutes.
+- Attempt 1, commit ab25127, exited 0 after 150 minutes (``make check`` 149). From its 42nd to its
+  65th minute a second clean-clone run shared the host on two other cores and was then stopped, and
+  the conv runs of that span took 9 to 10 minutes against 8.7 before.
+- Attempt 2, commit 66288e5 (with the second pass of the tables above), exited 0 after 149 minutes (``make check``
+  148), with nothing else on the host but one 9 s deck at its 64th minute.
 
-.. list-table:: Core-minutes by bench in attempt 1, summed from its run folders (``make budget``)
+Both ended SIGNOFF OPEN for signoff/tac.toml (every row met, the compensation fault not caught) and
+SIGNOFF PASS for signoff/tac_core.toml, against the 110 minutes allowed. The simulation runs of both
+configurations, fault reruns included, add up to 290 core-minutes in each.
+
+.. list-table:: Core-minutes by bench, summed from the run folders (``make budget``)
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Core-minutes
+     - Attempt 1
+     - Attempt 2
    * - conv
      - 13
      - 128.3
+     - 145.9
    * - model
      - 3
      - 41.3
+     - 36.3
    * - window
      - 3
      - 24.2
+     - 19.8
    * - inl
      - 3
      - 15.8
+     - 14.8
    * - core
      - 3
      - 13.5
+     - 9.8
    * - settle
      - 3
      - 13.2
+     - 13.3
    * - discard
      - 3
      - 12.3
+     - 14.9
    * - abort
      - 3
      - 9.6
+     - 6.9
    * - rampstart
      - 3
      - 8.9
+     - 8.2
    * - tac
      - 4
      - 6.1
+     - 5.6
    * - flow
      - 1
      - 4.7
+     - 3.6
    * - steer
      - 4
      - 4.6
+     - 3.8
    * - gain
      - 30
      - 3.0
+     - 3.2
    * - idis
      - 6
      - 2.2
+     - 1.7
    * - startup
      - 3
      - 1.8
+     - 1.7
    * - stab
      - 6
+     - 0.6
      - 0.6
    * - ctrl
      - 2
      - 0.2
+     - 0.1
    * - noise
      - 1
+     - 0.1
      - 0.1
    * - total
      - 94
      - 290.4
+     - 290.3
+
+The second pass took window from 24.2 to 19.8 core-minutes and core from 13.5 to 9.8, but the host
+ran slower through most of attempt 2. conv at tt took 490 s in its 9th to 17th minute (524 s in
+attempt 1), and its ten mismatch runs 571 to 855 s each, where the first two of attempt 1 took 518
+s. The tac bench's operating-point deck, which reads and expands the netlist and solves one
+operating point, took 8.8 s on a spare core at the 64th minute of attempt 2 and 6.2 s two hours
+before. The host does not report the time that other machines take from it (steal stayed under
+0.2%), so the spread is the host's own and is counted as it came.
 
 conv and the model bench take three fifths of the time. Both convert eight times at every corner, and
 conv does so for ten mismatch samples as well. In those runs the time follows the clock: every edge
-costs about 13 points through the source's breakpoints, and while the channel is armed the window's
-replica flip-flop, clear pulse, FF1 and FF2 switch on every edge. The window's 180 kit transistors
-are 46% of the 393 transistors of a channel bench, and they sit still through the ramps. The settings that would cut
-the rest (bypass, trap, merged breakpoints, looser truncation) moved codes or held voltages, so the
-next cut has to come from the channel itself, for example a window that stops clocking its replica
-path while it waits for a trigger.
+costs about 13 points through the source's breakpoints, every transistor costs the same at every
+iteration (the section below), and while the channel is armed the window's replica flip-flop, clear
+pulse, FF1 and FF2 switch on every edge. The window's 180 kit transistors are 46% of the 393
+transistors of a channel bench. The settings that would cut the rest (bypass, trap, merged
+breakpoints, looser truncation) moved codes or held voltages, and a window gate that keeps the
+flip-flops still while armed costs more in added transistors than it saves (below).
 
 Where a channel run spends its iterations
 -----------------------------------------
@@ -426,10 +463,9 @@ iterations, in the kit's compatibility mode. The kit's mode also keeps only the 
 transistor uses (279 MB in place of 369 MB); without it the same deck ran in 69 s in place of 82 s,
 with the same points and iterations, but the mode is the kit's and signoff's, and stays.
 
-What attempt 1 measured was also slowed by other work on the host. The abort, settle and discard
-decks of its tt runs, run again on three other cores at once with the host otherwise idle, took
-107, 178 and 173 s where attempt 1 had taken 206, 254 and 212 s. The proof runs on a host with
-nothing else running.
+The host's own speed moves by up to a factor of two over hours. The tt decks of abort, settle and
+discard took 206, 254 and 212 s in attempt 1, 107, 178 and 173 s when run again on three spare
+cores at once between the two attempts, and 133, 219 and 316 s in attempt 2.
 
 Settings of the first profile
 -----------------------------

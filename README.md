@@ -45,8 +45,10 @@ clock edges less a pedestal of 64, so intervals from T to 2T land near codes 64 
 ## Results
 
 The tables are the specification tables of `signoff run` in the clean-clone run of `.ci/run` on
-commit ab25127 under `taskset -c 0,1` (2026-12-21, attempt 1 of the two-core proof, SIGNOFF OPEN for
-signoff/tac.toml with every row met and the compensation fault not caught). The datasheet
+commit 66288e5 under `taskset -c 0,1` (2026-12-21, attempt 2 of the two-core proof, SIGNOFF OPEN for
+signoff/tac.toml with every row met and the compensation fault not caught, SIGNOFF PASS for
+signoff/tac_core.toml). Every figure of signoff/tac.toml's table is the same as in attempt 1 (commit
+ab25127); the drawn core's INL moved in the fifth digit with its bench's 15 ps step cap. The datasheet
 (doc/datasheet.rst) gives the figures of the earlier run of commit 3542f4e corner by corner, with the
 timing of a conversion and the curves. Every transistor row of the channel runs on
 the extracted netlist of tac_core (capacitance only), with tac_bias, tac_comp, tac_window and the
@@ -102,7 +104,7 @@ Magic's full rules, matches its schematic in LVS, and catches its planted layout
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Status | Where |
 |---|---|---|---|---|---|---|---|---|
-| INL of the end-of-charge voltage, range 0, drawn core alone, gain and offset fitted, no trim | at most 2 | 0.034838 | LSB | ss_cold | 0.0019673 | 0.034838 | met | extracted core |
+| INL of the end-of-charge voltage, range 0, drawn core alone, gain and offset fitted, no trim | at most 2 | 0.034831 | LSB | ss_cold | 0.0022418 | 0.034831 | met | extracted core |
 
 Power is taken from the whole vdd current, kit cells and switch buffers included, from the trigger
 to valid. Noise is an estimate from .noise.
@@ -155,10 +157,27 @@ The blocks, the conversion control, the benches and the layout are described in 
 doc/control.rst. doc/simulation.rst gives the profile of a conv run, the simulator settings that cut
 it with their accuracy, and the time of each bench in CI.
 
-CI has not yet been shown to land on a host with two cores within 110 minutes. The clean-clone run of
-`.ci/run` on commit ab25127 under `taskset -c 0,1`, with an empty HOME (attempt 1), exited 0 after 150 minutes, and its simulations add up to 290 core-minutes, with conv's 13 runs at 128 and the model bench's three at 41. A conv
-run at tt takes 484 s of CPU against 823 s for the landed deck of commit 0e67a95, started together on
-this host, which runs the landed deck about 1.4 times as fast as the host of the review's 1,161 s.
+CI has not yet been shown to land on a host with two cores within 110 minutes. Two clean-clone runs
+of `.ci/run` under `taskset -c 0,1` with an empty HOME have been recorded, both on 2026-12-21 on the
+same 8-core host, each exiting 0:
+
+| Attempt | Commit | Wall time | Simulation core-minutes | conv | model | conv at tt |
+|---|---|---|---|---|---|---|
+| 1 | ab25127 | 150 minutes | 290 | 128 (13 runs) | 41 | 524 s |
+| 2 | 66288e5 | 149 minutes | 290 | 146 (13 runs) | 36 | 490 s |
+
+Attempt 2 carries the cuts of the second pass (window, core and gain benches without a reset for
+each step, core's 15 ps step cap), which took window from 24.2 to 19.8 core-minutes and core from
+13.5 to 9.8, while gain stayed at about 3. The host was slower through most of it: conv's ten mismatch runs took 571 to 855 s each against 518 s for the
+first two of attempt 1, and the tac bench's operating-point deck, read and solved alone on a spare
+core, took 8.8 s at its 64th minute against 6.2 s two hours before. conv at tt, the issue's
+measure of a host, took 490 s early in attempt 2, where the landed deck of commit 0e67a95 took
+1,161 s on the review's host; the landed deck runs about 1.7 times as long as the new one on this
+host (823 s against 484 s, started together), so this host then ran about 1.4 times as fast as the
+review's. Where the time goes is in doc/simulation.rst: every clock edge costs about 13 time points,
+every transistor costs the same at every iteration whether it switches or not, and the window's 180
+kit transistors are 46% of a channel bench, its flip-flops switching on every edge while the channel
+waits for a trigger.
 The miss stands in signoff/pending as ci_two_cores.
 
 ## Documents
