@@ -457,6 +457,12 @@ Two changes of the window were tried on copies of the same deck and not taken:
      - 35,514 (9% more)
      - more iterations
 
+After attempt 2 the model bench was also tried with its eight transistor conversions taken from one
+run of the conv deck as conv runs it (range 1, then range 0 after the range change) in place of one
+run a range from reset. Its model row stayed met at 1 LSB at tt, ss_cold and ff_hot, but at tt the
+one run took 64,480 points against 27,064 and 33,685 for the two, because it also holds the range
+settle and the second clock's start. It was not taken.
+
 A device costs about the same whether it switches or not. A copy of the tac deck with a second,
 unconnected copy of the window (180 more transistors) ran 148 s in place of 101 s, with the same
 iterations, in the kit's compatibility mode. The kit's mode also keeps only the model bin that each
