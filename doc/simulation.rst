@@ -376,12 +376,12 @@ ran slower through most of attempt 2. conv at tt took 490 s in its 9th to 17th m
 attempt 1), and its ten mismatch runs 571 to 855 s each, where the first two of attempt 1 took 518
 s. The tac bench's operating-point deck, which reads and expands the netlist and solves one
 operating point, took 8.8 s on a spare core at the 64th minute of attempt 2 and 6.2 s two hours
-before. The host does not report the time that other machines take from it (steal stayed under
-0.2%), so the spread is the host's own and is counted as it came.
+before. Steal time stayed under 0.2% when it was read, so the slower runs do not show as time taken
+from this machine; they are counted as they came.
 
 conv and the model bench take three fifths of the time. Both convert eight times at every corner, and
 conv does so for ten mismatch samples as well. In those runs the time follows the clock: every edge
-costs about 13 points through the source's breakpoints, every transistor costs the same at every
+costs about 13 points through the source's breakpoints, every transistor is evaluated at every
 iteration (the section below), and while the channel is armed the window's replica flip-flop, clear
 pulse, FF1 and FF2 switch on every edge. The window's 180 kit transistors are 46% of the 393
 transistors of a channel bench. The settings that would cut the rest (bypass, trap, merged
@@ -463,9 +463,10 @@ run a range from reset. Its model row stayed met at 1 LSB at tt, ss_cold and ff_
 one run took 64,480 points against 27,064 and 33,685 for the two, because it also holds the range
 settle and the second clock's start. It was not taken.
 
-A device costs about the same whether it switches or not. A copy of the tac deck with a second,
-unconnected copy of the window (180 more transistors) ran 148 s in place of 101 s, with the same
-iterations, in the kit's compatibility mode. The kit's mode also keeps only the model bin that each
+With bypass off, every device is evaluated at every iteration, switching or not, so the count of
+devices sets the cost of an iteration. A copy of the tac deck with a second window on the same
+inputs (180 more transistors, its outputs loaded only by wire capacitors) ran 148 s in place of 101
+s, with the same iterations, in the kit's compatibility mode. The kit's mode also keeps only the model bin that each
 transistor uses (279 MB in place of 369 MB); without it the same deck ran in 69 s in place of 82 s,
 with the same points and iterations, but the mode is the kit's and signoff's, and stays.
 

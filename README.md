@@ -175,7 +175,7 @@ measure of a host, took 490 s early in attempt 2, where the landed deck of commi
 1,161 s on the review's host; the landed deck runs about 1.7 times as long as the new one on this
 host (823 s against 484 s, started together), so this host then ran about 1.4 times as fast as the
 review's. Where the time goes is in doc/simulation.rst: every clock edge costs about 13 time points,
-every transistor costs the same at every iteration whether it switches or not, and the window's 180
+every transistor is evaluated at every iteration, switching or not, and the window's 180
 kit transistors are 46% of a channel bench, its flip-flops switching on every edge while the channel
 waits for a trigger.
 The miss stands in signoff/pending as ci_two_cores.
