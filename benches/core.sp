@@ -4,9 +4,10 @@ TAC core, end-of-charge voltage over 16 charge times
 .include ../spice/tac_bias.spice
 .include ../spice/tac_comp.spice
 
-* The first charge time; the control section steps it by T/16
-.param charge_index=0
-.param charge_time={6.25n + (charge_index + 0.5)*6.25n/16}
+* The first charge time is T + T/32; the control section steps it by T/16
+.param charge_step={6.25n/16}
+.param charge_time={6.25n + 0.5*charge_step}
+.csparam charge_step={charge_step}
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -48,7 +49,7 @@ let chg_fall = chg_pulse[4]
 let chg_period = chg_pulse[6]
 let index = 0
 while index < 16
-  let chg_width = chg_pulse[5] + index*6.25e-9/16
+  let chg_width = chg_pulse[5] + index*charge_step
   alter @vchg[pulse] = [ $&chg_low $&chg_high $&chg_delay $&chg_rise $&chg_fall $&chg_width $&chg_period ]
   tran 15p 60n
   let chg = v(chg)

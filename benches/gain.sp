@@ -8,6 +8,9 @@ TAC charge to discharge current ratio
 .param range_select=0
 .param parked=200n
 .param charge=300n
+.param edge=1n
+.csparam parked={parked}
+.csparam edge={edge}
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -16,9 +19,9 @@ Xbias vdd 0 ibias pbias vxref nbias ndis vcasn tac_bias
 
 * steering windows, 1 ns edges
 Vrng rng 0 {range_select*vdd}
-Vchg chg 0 pwl(0 0 {parked} 0 {parked + 1n} {vdd} {parked + charge} {vdd} {parked + charge + 1n} 0)
-Vchgb chg_b 0 pwl(0 {vdd} {parked} {vdd} {parked + 1n} 0 {parked + charge} 0 {parked + charge + 1n} {vdd})
-Vdis dis 0 pwl(0 0 {2*parked + charge} 0 {2*parked + charge + 1n} {vdd})
+Vchg chg 0 pwl(0 0 {parked} 0 {parked + edge} {vdd} {parked + charge} {vdd} {parked + charge + edge} 0)
+Vchgb chg_b 0 pwl(0 {vdd} {parked} {vdd} {parked + edge} 0 {parked + charge} 0 {parked + charge + edge} {vdd})
+Vdis dis 0 pwl(0 0 {2*parked + charge} 0 {2*parked + charge + edge} {vdd})
 Vrst rstcap 0 0
 Xcore vdd 0 pbias vxref ndis vcasn rng chg chg_b dis rstcap cap rep vgc vgc tac_core
 Cw4 dis 0 5f
@@ -41,9 +44,9 @@ let discharge_times[0] = 1.5u
 let discharge_times[1] = 3u
 
 * The range and the windows change by altering their sources, so the netlist
-* is read and expanded once; the edges are those of the sources above
+* is read and expanded once; the three sources are rebuilt for each range with
+* the same shape as above, from the parameters parked and edge
 let supply = @vdd[dc]
-let parked = 200n
 
 foreach range 0 1
   let charge_time = charge_times[$range]
@@ -51,11 +54,11 @@ foreach range 0 1
   let stop_time = 2*parked + charge_time + discharge_time
   let rng_level = $range*supply
   alter vrng dc = $&rng_level
-  let chg_on = parked + 1n
+  let chg_on = parked + edge
   let chg_end = parked + charge_time
-  let chg_off = chg_end + 1n
+  let chg_off = chg_end + edge
   let dis_start = 2*parked + charge_time
-  let dis_on = dis_start + 1n
+  let dis_on = dis_start + edge
   alter @vchg[pwl] = [ 0 0 $&parked 0 $&chg_on $&supply $&chg_end $&supply $&chg_off 0 ]
   alter @vchgb[pwl] = [ 0 $&supply $&parked $&supply $&chg_on 0 $&chg_end 0 $&chg_off $&supply ]
   alter @vdis[pwl] = [ 0 0 $&dis_start 0 $&dis_on $&supply ]
