@@ -274,18 +274,24 @@ Two-core CI run
 ---------------
 
 The proof that CI lands on a host with two cores is a clean clone run by ``.ci/run`` under ``taskset
--c 0,1``, with an empty HOME and CI=true, on the 8-core host of this page. Two attempts are
-recorded, both on 2026-12-21:
+-c 0,1``, with an empty HOME and CI=true, on the 8-core host of this page. Three attempts are
+recorded, all on 2026-12-21:
 
 - Attempt 1, commit ab25127, exited 0 after 150 minutes (``make check`` 149). From its 42nd to its
   65th minute a second clean-clone run shared the host on two other cores and was then stopped, and
   the conv runs of that span took 9 to 10 minutes against 8.7 before.
 - Attempt 2, commit 66288e5 (with the second pass of the tables above), exited 0 after 149 minutes (``make check``
   148), with nothing else on the host but one 9 s deck at its 64th minute.
+- Attempt 3, commit 6e1542e (attempt 2 with the core and gain benches' parameters written once, and
+  notes), exited 0 after 164 minutes (``make check`` 164). From its 13th to its 104th minute, design
+  runs of the drawn comparator and bias generator shared the host on cores 2 to 7, one thread each
+  and up to six at once (layout scripts, DRC, LVS and ngspice runs of single benches).
 
-Both ended SIGNOFF OPEN for signoff/tac.toml (every row met, the compensation fault not caught) and
-SIGNOFF PASS for signoff/tac_core.toml, against the 110 minutes allowed. The simulation runs of both
-configurations, fault reruns included, add up to 290 core-minutes in each.
+All three ended SIGNOFF OPEN for signoff/tac.toml (every row met, the compensation fault not caught)
+and SIGNOFF PASS for signoff/tac_core.toml, against the 110 minutes allowed, and every figure of the
+tac table was the same in all three. The simulation runs of both configurations, fault reruns
+included, add up to 290 core-minutes in attempts 1 and 2 and 321 in attempt 3. The best attempt is
+attempt 2, at 149 minutes and 290 core-minutes.
 
 .. list-table:: Core-minutes by bench, summed from the run folders (``make budget``)
    :header-rows: 1
@@ -294,82 +300,102 @@ configurations, fault reruns included, add up to 290 core-minutes in each.
      - Runs
      - Attempt 1
      - Attempt 2
+     - Attempt 3
    * - conv
      - 13
      - 128.3
      - 145.9
+     - 138.5
    * - model
      - 3
      - 41.3
      - 36.3
+     - 42.8
    * - window
      - 3
      - 24.2
      - 19.8
+     - 29.2
    * - inl
      - 3
      - 15.8
      - 14.8
+     - 21.2
    * - core
      - 3
      - 13.5
      - 9.8
+     - 7.6
    * - settle
      - 3
      - 13.2
      - 13.3
+     - 15.3
    * - discard
      - 3
      - 12.3
      - 14.9
+     - 17.4
    * - abort
      - 3
      - 9.6
      - 6.9
+     - 9.6
    * - rampstart
      - 3
      - 8.9
      - 8.2
+     - 11.9
    * - tac
      - 4
      - 6.1
      - 5.6
+     - 7.4
    * - flow
      - 1
      - 4.7
      - 3.6
+     - 3.8
    * - steer
      - 4
      - 4.6
      - 3.8
+     - 8.3
    * - gain
      - 30
      - 3.0
      - 3.2
+     - 3.8
    * - idis
      - 6
      - 2.2
      - 1.7
+     - 2.4
    * - startup
      - 3
      - 1.8
      - 1.7
+     - 1.5
    * - stab
      - 6
+     - 0.6
      - 0.6
      - 0.6
    * - ctrl
      - 2
      - 0.2
      - 0.1
+     - 0.2
    * - noise
      - 1
      - 0.1
      - 0.1
+     - 0.0
    * - total
      - 94
      - 290.4
      - 290.3
+     - 321.2
 
 The second pass took window from 24.2 to 19.8 core-minutes and core from 13.5 to 9.8, but the host
 ran slower through most of attempt 2. conv at tt took 490 s in its 9th to 17th minute (524 s in
@@ -378,6 +404,11 @@ s. The tac bench's operating-point deck, which reads and expands the netlist and
 operating point, took 8.8 s on a spare core at the 64th minute of attempt 2 and 6.2 s two hours
 before. Steal time stayed under 0.2% when it was read, so the slower runs do not show as time taken
 from this machine; they are counted as they came.
+
+In attempt 3 conv at tt took 659 s in its 12th to 23rd minute, and its ten mismatch runs 478 to 778 s
+each, while the design runs of the next issue shared the host. conv came to 138.5 core-minutes
+against 145.9 in attempt 2, and the other benches to 182.7 against 144.4. The attempt is counted as
+it came, and it is not a measure of this host alone.
 
 conv and the model bench take three fifths of the time. Both convert eight times at every corner, and
 conv does so for ten mismatch samples as well. In those runs the time follows the clock: every edge

@@ -45,10 +45,11 @@ clock edges less a pedestal of 64, so intervals from T to 2T land near codes 64 
 ## Results
 
 The tables are the specification tables of `signoff run` in the clean-clone run of `.ci/run` on
-commit 66288e5 under `taskset -c 0,1` (2026-12-21, attempt 2 of the two-core proof, SIGNOFF OPEN for
-signoff/tac.toml with every row met and the compensation fault not caught, SIGNOFF PASS for
-signoff/tac_core.toml). Every figure of signoff/tac.toml's table is the same as in attempt 1 (commit
-ab25127); the drawn core's INL moved in the fifth digit with its bench's 15 ps step cap. The datasheet
+commit 6e1542e under `taskset -c 0,1` (2026-12-21, attempt 3 of the two-core proof, 164 minutes,
+SIGNOFF OPEN for signoff/tac.toml with every row met and the compensation fault not caught, SIGNOFF
+PASS for signoff/tac_core.toml). Every figure of both tables is the same as in attempt 2 (commit
+66288e5), and every figure of signoff/tac.toml's table as in attempt 1 (commit ab25127); the drawn
+core's INL moved in the fifth digit from attempt 1 to 2 with its bench's 15 ps step cap. The datasheet
 (doc/datasheet.rst) gives the figures of the earlier run of commit 3542f4e corner by corner, with the
 timing of a conversion and the curves. Every transistor row of the channel runs on
 the extracted netlist of tac_core (capacitance only), with tac_bias, tac_comp, tac_window and the
@@ -157,14 +158,15 @@ The blocks, the conversion control, the benches and the layout are described in 
 doc/control.rst. doc/simulation.rst gives the profile of a conv run, the simulator settings that cut
 it with their accuracy, and the time of each bench in CI.
 
-CI has not yet been shown to land on a host with two cores within 110 minutes. Two clean-clone runs
-of `.ci/run` under `taskset -c 0,1` with an empty HOME have been recorded, both on 2026-12-21 on the
-same 8-core host, each exiting 0:
+CI has not been shown to land on a host with two cores within 110 minutes. Three clean-clone runs
+of `.ci/run` under `taskset -c 0,1` with an empty HOME have been recorded, all on 2026-12-21 on the
+same 8-core host, each exiting 0 with the same figures:
 
 | Attempt | Commit | Wall time | Simulation core-minutes | conv | model | conv at tt |
 |---|---|---|---|---|---|---|
 | 1 | ab25127 | 150 minutes | 290 | 128 (13 runs) | 41 | 524 s |
 | 2 | 66288e5 | 149 minutes | 290 | 146 (13 runs) | 36 | 490 s |
+| 3 | 6e1542e | 164 minutes | 321 | 139 (13 runs) | 43 | 659 s |
 
 Attempt 2 carries the cuts of the second pass (window, core and gain benches without a reset for
 each step, core's 15 ps step cap), which took window from 24.2 to 19.8 core-minutes and core from
@@ -177,7 +179,9 @@ host (823 s against 484 s, started together), so this host then ran about 1.4 ti
 review's. Where the time goes is in doc/simulation.rst: every clock edge costs about 13 time points,
 every transistor is evaluated at every iteration, switching or not, and the window's 180
 kit transistors are 46% of a channel bench, its flip-flops switching on every edge while the channel
-waits for a trigger.
+waits for a trigger. Attempt 3 ran while one-thread design runs of the next blocks shared the host on
+its other six cores, from its 13th to its 104th minute, and is not a measure of the host alone. The
+best figures are attempt 2's, 149 minutes and 290 core-minutes, against 110 minutes and about 200.
 The miss stands in signoff/pending as ci_two_cores.
 
 ## Documents
