@@ -284,8 +284,8 @@ recorded, all on 2026-12-21:
   148), with nothing else on the host but one 9 s deck at its 64th minute.
 - Attempt 3, commit 6e1542e (attempt 2 with the core and gain benches' parameters written once, and
   notes), exited 0 after 164 minutes (``make check`` 164). From its 13th to its 104th minute, design
-  runs of the drawn comparator and bias generator shared the host on cores 2 to 7, one thread each
-  and up to six at once (layout scripts, DRC, LVS and ngspice runs of single benches).
+  runs of the drawn comparator and bias generator shared the host, pinned to cores 2 to 7 with one
+  thread a run (layout scripts, DRC, LVS and ngspice runs of single benches).
 
 All three ended SIGNOFF OPEN for signoff/tac.toml (every row met, the compensation fault not caught)
 and SIGNOFF PASS for signoff/tac_core.toml, against the 110 minutes allowed, and every figure of the

@@ -160,7 +160,7 @@ it with their accuracy, and the time of each bench in CI.
 
 CI has not been shown to land on a host with two cores within 110 minutes. Three clean-clone runs
 of `.ci/run` under `taskset -c 0,1` with an empty HOME have been recorded, all on 2026-12-21 on the
-same 8-core host, each exiting 0 with the same figures:
+same 8-core host, each exiting 0 with the same figures of signoff/tac.toml:
 
 | Attempt | Commit | Wall time | Simulation core-minutes | conv | model | conv at tt |
 |---|---|---|---|---|---|---|
