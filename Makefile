@@ -65,16 +65,17 @@ check: test signoff budget
 budget:
 	$(PYTHON) -m tac.budget $(patsubst signoff/%.toml,build/signoff/%,$(CONFIGS))
 
-# draw the core with the kit's klayout Python
-gds: build/gds/tac_core.gds
+# draw the blocks with the kit's klayout Python
+DRAWN := tac_core tac_comp tac_bias
+gds: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/tac_core.gds: layout/tac_core.py
+build/gds/%.gds: layout/%.py layout/tac_draw.py
 	@test -n "$(PYTHON_EXE)" || { echo "gds: PYTHON_EXE must name a Python with the klayout module"; exit 1; }
-	$(PYTHON_EXE) layout/tac_core.py
+	$(PYTHON_EXE) layout/$*.py
 
-# draw the core, then check it against its schematic
+# draw the blocks, then check each against its schematic
 layout: gds
-	signoff run signoff/tac_core.toml --only drc,lvs
+	@for block in $(DRAWN); do echo "layout: $$block"; signoff run signoff/$$block.toml --only drc,lvs || exit 1; done
 
 # the datasheet's curves come from the run folders of the last `make signoff`
 plots: cosim gds
