@@ -18,28 +18,26 @@ URPM = (79, 20)
 POLY_RES = (66, 13)
 
 
-# pbias array: XMP0, XMR1..XMR8, XMP3 and XMT split over two rows at L = 2.8
+# pbias array: XMP0, XMR1..XMR8 and XMP3 around the centre of two rows, XMT at one end, all at L = 2.8.
+# Every finger is at least 7 um wide, in the model bin of the charge units it is mirrored to.
 ARRAY_L = nm(2.8)
 ARRAY_PITCH = SD + ARRAY_L
 # Upper row left to right: width, source and drain nets, gate bars (first finger, last finger, net).
-# The lower row is the upper one turned through 180 degrees, so every device has its centroid in the
-# middle of the array. A vdd bar is a dummy finger.
+# The lower row is the upper one turned through 180 degrees about the array centre, with the second
+# half of the reference stack in place of the first and a dummy in place of XMT. A vdd bar is a dummy.
 ARRAY_UPPER = [
-    (nm(6.05), "vdd vdd pbias vdd", ((0, 0, "vdd"), (1, 2, "pbias"))),            # XMP0, half
-    (nm(6.275), "vdd mr1 mr2 mr3 mr4 mr5 mr6 mr7 dref", ((0, 7, "pbias"),)),     # XMR1..XMR8, half
-    (nm(6.25), "vdd nbias vdd", ((0, 1, "pbias"),)),                              # XMP3, half
-    (nm(6), "timer vdd vdd", ((0, 0, "pbias"), (1, 1, "vdd"))),                   # XMT, half
+    (nm(12.1), "vdd vdd pbias", ((0, 0, "vdd"), (1, 1, "pbias"))),                # XMP0, half
+    (nm(12.55), "vdd mr1 mr2 mr3 mr4", ((0, 3, "pbias"),)),                      # XMR1..XMR4
+    (nm(12.5), "vdd nbias", ((0, 0, "pbias"),)),                                  # XMP3, half
+    (nm(12), "timer vdd vdd", ((0, 0, "pbias"), (1, 1, "vdd"))),                  # XMT
 ]
-ARRAY_MIDDLE = "timer nbias pbias dref mr1 mr2 mr3 mr4 mr5 mr6 mr7"
-
-
-def turned(entries):
-    rows = []
-    for w, nets, bars in reversed(entries):
-        nets = nets.split()
-        last = len(nets) - 2
-        rows.append((w, " ".join(reversed(nets)), tuple((last - b, last - a, net) for a, b, net in reversed(bars))))
-    return rows
+ARRAY_LOWER = [
+    (nm(12), "vdd vdd vdd", ((0, 1, "vdd"),)),
+    (nm(12.5), "nbias vdd", ((0, 0, "pbias"),)),                                  # XMP3, half
+    (nm(12.55), "mr4 mr5 mr6 mr7 dref", ((0, 3, "pbias"),)),                     # XMR5..XMR8
+    (nm(12.1), "pbias vdd vdd", ((0, 0, "pbias"), (1, 1, "vdd"))),                # XMP0, half
+]
+ARRAY_MIDDLE = "timer nbias pbias dref mr4"
 
 
 def array_row(cv, x, y, entries, side):
@@ -68,7 +66,7 @@ def pbias_array(cv, wiring, x, y):
     first = lower_y + tallest + 700
     upper_top = first + (len(middle) - 1) * TRACK_PITCH + 700 + tallest
     wiring.channel("array_mid", {net: first + i * TRACK_PITCH for i, net in enumerate(middle)})
-    lower = array_row(cv, x, lower_y, turned(ARRAY_UPPER), "bottom")
+    lower = array_row(cv, x, lower_y, ARRAY_LOWER, "bottom")
     upper = array_row(cv, x + ARRAY_PITCH // 2, upper_top, ARRAY_UPPER, "top")
     print(f"tac_bias: pbias array placed with {len(lower) + len(upper)} devices")
 
@@ -87,6 +85,8 @@ def pbias_array(cv, wiring, x, y):
             for net, strip in zip(device.nets, device.sd):
                 if net == "vdd":
                     cv.box(MET1, strip[0], min(strip[1], rail[1]), strip[2], max(strip[3], rail[3]))
+                elif net not in middle:
+                    continue
                 elif row is lower:
                     wiring.up("array_mid", net, strip)
                 else:
@@ -101,23 +101,23 @@ def pbias_array(cv, wiring, x, y):
                     if net == "pbias":
                         wiring.reach(channel, "pbias", finger_x)
                         continue
-                    strip = device.sd[0] if finger == 0 else device.sd[finger + 1]
+                    strip = device.sd[finger] if finger < len(device.nets) // 2 else device.sd[finger + 1]
                     cv.box(MET1, min(finger_x - 145, strip[0]), bar_y - 145, max(finger_x + 145, strip[2]), bar_y + 145)
     return outer
 
 
-# input mirror: XMN0, XMN1, XMN2, XMN4 and XMS as 4/8 finger pairs in three rows
+# input mirror: XMN0, XMN1, XMN2 and XMS as 4/8 finger pairs in three rows
 MIRROR_W, MIRROR_L = nm(4), nm(8)
 MIRROR_PITCH = SD + MIRROR_L
 # bottom row first: source and drain nets, gate bars; vss bars are dummies
 MIRROR_ROWS = [
-    ("vss vss ndis vss nbias vss ndis vss vss",
-     ((0, 0, "vss"), (1, 2, "ibias"), (3, 4, "nbias"), (5, 6, "ibias"), (7, 7, "vss"))),   # XMS XMN4 XMS
+    ("vss vss ndis vss vss vss ndis vss vss",
+     ((0, 0, "vss"), (1, 2, "ibias"), (3, 4, "vss"), (5, 6, "ibias"), (7, 7, "vss"))),     # XMS, XMS
     ("vss vss pbias vss ibias vss vxref vss vss", ((0, 0, "vss"), (1, 6, "ibias"), (7, 7, "vss"))),  # XMN1 XMN0 XMN2
     ("vss vss ndis vss ndis vss ndis vss vss", ((0, 0, "vss"), (1, 6, "ibias"), (7, 7, "vss"))),  # XMS
 ]
 # tracks bottom up under each row, the first outside the ring, and over the last row outside the ring
-MIRROR_CHANNELS = ["nbias ibias", "vss ndis nbias ibias", "vss vxref pbias ibias", "vss ndis"]
+MIRROR_CHANNELS = ["ibias", "vss ndis ibias", "vss vxref pbias ibias", "vss ndis"]
 
 
 def input_mirror(cv, wiring, x, y):
@@ -146,7 +146,7 @@ def input_mirror(cv, wiring, x, y):
                     continue
 
                 # tie the dummy's gate to its outer source
-                strip = device.sd[0] if finger == 0 else device.sd[nf]
+                strip = device.sd[finger] if finger < nf // 2 else device.sd[finger + 1]
                 cv.box(MET1, min(finger_x - 145, strip[0]), bar_y - 145, max(finger_x + 145, strip[2]), strip[1] + 10)
 
         # take every strip up to the channel over the row, outside the ring for the last
@@ -325,9 +325,10 @@ LOOP_ROW = [
     ("XMCE", "n", 10, 18, 2, "vss vss vss", "cz"),
     ("XMCT", "n", 10, 10, 1, "vss vss", "timer"),
     ("XMV", "n", 0.5, 4, 1, "vcasn vss", "vcasn"),
+    ("XMN4", "n", 8, 8, 1, "nbias vss", "nbias"),
 ]
-LOOP_SD = "ndis vdd vss vcasn"
-LOOP_GATE = "dref cz timer vcasn"
+LOOP_SD = "ndis vdd vss vcasn nbias"
+LOOP_GATE = "dref cz timer vcasn nbias"
 
 
 def device_row(cv, wiring, name, entries, sd_tracks, gate_tracks, x, y, kind):
