@@ -207,8 +207,9 @@ def final_mean(time, signal, name):
     return time_mean(time, signal, tail, time[-1], name)
 
 
-def settle_time(name, waves, column, log):
-    time, supply_wave, current = waves["time"], waves["vdd"], waves[column]
+def settle_time(name, waves, column, log, band=None):
+    # A current settles within 1% of its final value, other columns within an absolute band
+    time, supply_wave, signal = waves["time"], waves["vdd"], waves[column]
 
     # Find the start of the supply ramp
     if not supply_wave[-1] > 0:
@@ -218,19 +219,24 @@ def settle_time(name, waves, column, log):
         raise MeasurementError(f"{name}: vdd never rises through 1% of its final value")
     start = starts[0]
 
-    final = final_mean(time, current, column)
-    if final == 0:
-        raise MeasurementError(f"{name}: final {column} is zero")
-    log(f"ramp starts at {start * 1e6:.4f} us, final {column} {final * 1e6:.4f} uA")
+    final = final_mean(time, signal, column)
+    if band is None:
+        if final == 0:
+            raise MeasurementError(f"{name}: final {column} is zero")
+        band, width = 0.01 * abs(final), "1%"
+        log(f"ramp starts at {start * 1e6:.4f} us, final {column} {final * 1e6:.4f} uA")
+    else:
+        width = f"{band * 1e3:g} mV"
+        log(f"ramp starts at {start * 1e6:.4f} us, final {column} {final:.4f} V")
 
-    # Find the last exit from the 1% band
-    excess = np.abs(current - final) - 0.01 * abs(final)
+    # Find the last exit from the band
+    excess = np.abs(signal - final) - band
     outside = np.flatnonzero(excess > 0)
     if outside.size == 0:
-        raise MeasurementError(f"{name}: {column} is inside the 1% band for the whole record")
+        raise MeasurementError(f"{name}: {column} is inside the {width} band for the whole record")
     last = outside[-1]
     if last == time.size - 1:
-        raise MeasurementError(f"{name}: {column} is still outside the 1% band at the end of the record")
+        raise MeasurementError(f"{name}: {column} is still outside the {width} band at the end of the record")
     t0, t1 = time[last], time[last + 1]
     settled = t0 + excess[last] / (excess[last] - excess[last + 1]) * (t1 - t0)
     return (settled - start) * 1e6
@@ -251,6 +257,30 @@ def post_startup(folder, log):
         ("discharge_settle_us", settle_time("startup_discharge.dat", discharge, "idis", log)),
         ("aid_pa", aid * 1e12),
     ]
+
+
+BIAS_VOLTAGE_BAND = 1e-3
+
+
+def post_bias(folder, log):
+    log("reading bias.dat")
+    waves = read_wrdata(folder / "bias.dat", ["vdd", "ichg", "idis", "vxref", "vcasn"])
+
+    # Both unit currents must flow in their own direction before they can settle
+    for column in ("ichg", "idis"):
+        final = final_mean(waves["time"], waves[column], column)
+        if not final > 0:
+            raise MeasurementError(f"bias.dat: final {column} is {final:g} A, not a current through the unit")
+
+    times = {
+        "charge_settle_us": settle_time("bias.dat", waves, "ichg", log),
+        "discharge_settle_us": settle_time("bias.dat", waves, "idis", log),
+        "vxref_settle_us": settle_time("bias.dat", waves, "vxref", log, BIAS_VOLTAGE_BAND),
+        "vcasn_settle_us": settle_time("bias.dat", waves, "vcasn", log, BIAS_VOLTAGE_BAND),
+    }
+    latest = max(times, key=times.get)
+    log(f"{latest} is the latest, {times[latest]:.4f} us")
+    return [("settle_us", times[latest])] + list(times.items())
 
 
 GAIN_PARKED = 100e-9
@@ -617,6 +647,7 @@ BENCHES = {
     "inl": post_inl,
     "conv": post_conv,
     "startup": post_startup,
+    "bias": post_bias,
     "gain": post_gain,
     "window": post_window,
     "steer": post_steer,

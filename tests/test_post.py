@@ -377,6 +377,49 @@ def test_startup_discharge_record_missing_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and figures == {} and "startup_discharge.dat" in log
 
 
+# bias bench
+
+def write_bias(folder, stop=12e-6, discharge_sign=1.0):
+    # Four columns settling at their own rates after the supply ramp
+    time = np.unique(np.concatenate(([0, 1e-6, 2e-6], np.arange(1.2e-6, stop + 1e-10, 20e-9))))
+    supply_wave, charge = startup_columns(time, 16e-6, 0.2e-6, 1.2e-6, 0.0)
+    _, discharge = startup_columns(time, 125e-9, 0.5e-6, 1.2e-6, 3.0)
+    _, reference = startup_columns(time, 1.55, 0.1e-6, 1.2e-6, 0.0)
+    _, cascode = startup_columns(time, 0.8, 0.3e-6, 1.2e-6, 0.0)
+    write_wrdata(folder / "bias.dat", stop, {
+        "vdd": (time, supply_wave),
+        "ichg": (time, charge),
+        "idis": (time, discharge_sign * discharge),
+        "vxref": (time, reference),
+        "vcasn": (time, cascode),
+    })
+
+
+def test_bias_end_to_end(tmp_path):
+    write_bias(tmp_path)
+    code, figures, log = run_post("bias", tmp_path)
+    assert code == 0, log
+    assert list(figures) == ["settle_us", "charge_settle_us", "discharge_settle_us", "vxref_settle_us",
+                             "vcasn_settle_us"]
+    assert figures["charge_settle_us"] == pytest.approx(1.2 + 0.2 * np.log(100) - 1.01, abs=1e-3)
+    assert figures["discharge_settle_us"] == pytest.approx(1.2 + 0.5 * np.log(200) - 1.01, abs=1e-3)
+    assert figures["vxref_settle_us"] == pytest.approx(1.2 + 0.1 * np.log(1550) - 1.01, abs=1e-3)
+    assert figures["vcasn_settle_us"] == pytest.approx(1.2 + 0.3 * np.log(800) - 1.01, abs=1e-3)
+    assert figures["settle_us"] == figures["discharge_settle_us"]
+
+
+def test_bias_not_settled_fails(tmp_path, monkeypatch, capsys):
+    write_bias(tmp_path, stop=2e-6)
+    code, figures, log = run_main("bias", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "still outside" in log
+
+
+def test_bias_reversed_discharge_fails(tmp_path, monkeypatch, capsys):
+    write_bias(tmp_path, discharge_sign=-1.0)
+    code, figures, log = run_main("bias", tmp_path, monkeypatch, capsys)
+    assert code != 0 and figures == {} and "idis" in log
+
+
 # gain bench
 
 def write_gain(folder, selected, charge, discharge, parked=2e-12, dis_rises=1):
