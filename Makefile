@@ -82,6 +82,7 @@ plots: cosim gds
 	signoff sim signoff/tac.toml steer --corner tt --out build/signoff/plot-steer
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_conversion.py
 	$(PYTHON_EXE) layout/tac_core.py --png doc/plots/tac_core_layout.png
+	$(PYTHON_EXE) layout/tac_bias.py --png doc/plots/tac_bias_layout.png
 	$(PYTHON) -m tac.plots build/signoff/tac/spec "signoff run signoff/tac.toml"
 
 clean:
