@@ -142,7 +142,8 @@ let follower = v(vxref)
 let cascode = v(vcasn)
 set replica_volts = $&replica
 set sane_flag = $&sane
-echo "operating point: rep $&replica, pbias $&gate, ndis $&sink, vxref $&follower, vcasn $&cascode, dref $&reference, cz $&loop, sane $&sane"
+echo "operating point: rep $&replica, pbias $&gate, ndis $&sink, vxref $&follower, vcasn $&cascode"
+echo "operating point: dref $&reference, cz $&loop, within the supply $&sane"
 alter vcap dc = $replica_volts
 alter vcap ac = 1
 ac lin 1 1e6 1e6

@@ -102,7 +102,8 @@ def pbias_array(cv, wiring, x, y):
                         wiring.reach(channel, "pbias", finger_x)
                         continue
                     strip = device.sd[finger] if finger < len(device.nets) // 2 else device.sd[finger + 1]
-                    cv.box(MET1, min(finger_x - 145, strip[0]), bar_y - 145, max(finger_x + 145, strip[2]), bar_y + 145)
+                    cv.box(MET1, min(finger_x - 145, strip[0]), bar_y - 145,
+                           max(finger_x + 145, strip[2]), bar_y + 145)
     return outer
 
 
@@ -198,14 +199,18 @@ def reference_stacks(cv, wiring, x, y):
     rows = [y + 1200]
     for _ in range(5):
         rows.append(rows[-1] + STACK_W + ROW_SPACE)
+    # The top dummy has its gate bar above it, so it moves down by the room a bar takes below a row.
     rows[5] -= 300
     dummies = [mos(cv, stack_x, rows[0], STACK_W, STACK_L, 4, "n", side="bottom"),
                mos(cv, stack_x, rows[5], STACK_W, STACK_L, 4, "n", side="top")]
     stacks = [mos(cv, stack_x, row, STACK_W, STACK_L, 4, "n") for row in rows[1:5]]
     cascode_y = [row + (STACK_W - CASCODE_W) // 2 for row in rows[1:5]]
     cascodes = [mos(cv, x, row, CASCODE_W, CASCODE_L, 1, "n", side=None) for row in cascode_y]
+
+    # tap the substrate over every row but the last, into the ring's east side
     for row in rows[:5]:
-        tap(cv, stack_x - 350, row + STACK_W + 600, stack_x + length + 700, row + STACK_W + 890, "p", metal=False)
+        low = row + STACK_W + 600
+        tap(cv, stack_x - 350, low, stack_x + length + 700, low + 290, "p", metal=False)
 
     # run the cascode gates down to a vcasn contact under the first stack
     vcasn_y = rows[1] - 900
