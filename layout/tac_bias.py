@@ -18,7 +18,8 @@ URPM = (79, 20)
 POLY_RES = (66, 13)
 
 
-# pbias array: XMP0, XMR1..XMR8 and XMP3 around the centre of two rows, XMT at one end, all at L = 2.8.
+# pbias array: XMP0, XMR1..XMR8 and XMP3 around the centre of two rows, XMT and XMP2 at the ends, all at
+# L = 2.8, and XMC4 beside them.
 # Every finger is at least 7 um wide, in the model bin of the charge units it is mirrored to.
 ARRAY_L = nm(2.8)
 ARRAY_PITCH = SD + ARRAY_L
@@ -36,8 +37,10 @@ ARRAY_LOWER = [
     (nm(12.5), "nbias vdd", ((0, 0, "pbias"),)),                                  # XMP3, half
     (nm(12.55), "mr4 mr5 mr6 mr7 dref", ((0, 3, "pbias"),)),                     # XMR5..XMR8
     (nm(12.1), "pbias vdd vdd", ((0, 0, "pbias"), (1, 1, "vdd"))),                # XMP0, half
+    (nm(1.56), "vdd vcasn", ((0, 0, "pbias"),)),                                  # XMP2
 ]
-ARRAY_MIDDLE = "timer nbias pbias dref mr4"
+ARRAY_MIDDLE = "timer nbias pbias dref mr4 vcasn"
+ARRAY_CAP_W, ARRAY_CAP_L = nm(20), nm(6)                                          # XMC4
 
 
 def array_row(cv, x, y, entries, side):
@@ -50,8 +53,7 @@ def array_row(cv, x, y, entries, side):
         low = y if side == "bottom" else y - w
         device = mos(cv, x + position * ARRAY_PITCH, low, w, ARRAY_L, nf, "p", side=side,
                      bars=[(first, last) for first, last, _ in bars])
-        device.nets = nets
-        device.bar_nets = bars
+        device.nets, device.bar_nets, device.length = nets, bars, ARRAY_L
         devices.append(device)
         position += nf + 1
     return devices
@@ -68,6 +70,12 @@ def pbias_array(cv, wiring, x, y):
     wiring.channel("array_mid", {net: first + i * TRACK_PITCH for i, net in enumerate(middle)})
     lower = array_row(cv, x, lower_y, ARRAY_LOWER, "bottom")
     upper = array_row(cv, x + ARRAY_PITCH // 2, upper_top, ARRAY_UPPER, "top")
+
+    # place XMC4 beside both rows, gate on the upper bar
+    right = max(device.sd[-1][2] for device in lower + upper)
+    cap = mos(cv, right + 950, upper_top - ARRAY_CAP_W, ARRAY_CAP_W, ARRAY_CAP_L, 1, "p", side="top")
+    cap.nets, cap.bar_nets, cap.length = ["vdd", "vdd"], ((0, 0, "pbias"),), ARRAY_CAP_L
+    upper.append(cap)
     print(f"tac_bias: pbias array placed with {len(lower) + len(upper)} devices")
 
     # surround with a guard ring on vdd
@@ -96,7 +104,7 @@ def pbias_array(cv, wiring, x, y):
             origin = device.origin[0]
             for first_finger, last_finger, net in device.bar_nets:
                 for finger in range(first_finger, last_finger + 1):
-                    finger_x = origin + finger * ARRAY_PITCH + SD + ARRAY_L // 2
+                    finger_x = origin + finger * (SD + device.length) + SD + device.length // 2
                     mcon(cv, finger_x, bar_y)
                     if net == "pbias":
                         wiring.reach(channel, "pbias", finger_x)
@@ -318,11 +326,9 @@ def resistors(cv, wiring, x, y):
 # Device rows: instance, device, w, l, fingers, source/drain nets left to right, gate net
 CAP_ROW = [
     ("XMC1..XMC3", "p", 20, 20, 3, "vdd vdd vdd vdd", "pbias"),
-    ("XMC4", "p", 20, 6, 1, "vdd vdd", "pbias"),
-    ("XMP2", "p", 1.56, 2.8, 1, "vdd vcasn", "pbias"),
     ("XMA", "p", 10, 0.5, 1, "vdd cz", "timer"),
 ]
-CAP_SD = "vdd vcasn cz"
+CAP_SD = "vdd cz"
 CAP_GATE = "pbias timer"
 
 LOOP_ROW = [
