@@ -83,6 +83,7 @@ plots: cosim gds
 	PYTHONPATH=. $(PYTHON) doc/plots/plot_conversion.py
 	$(PYTHON_EXE) layout/tac_core.py --png doc/plots/tac_core_layout.png
 	$(PYTHON_EXE) layout/tac_comp.py --png doc/plots/tac_comp_layout.png
+	$(PYTHON_EXE) layout/tac_bias.py --png doc/plots/tac_bias_layout.png
 	$(PYTHON) -m tac.plots build/signoff/tac/spec "signoff run signoff/tac.toml"
 
 clean:
