@@ -28,7 +28,15 @@ Rrst rstcap 0 1k
 Xcomp vdd 0 nbias cap rep trip tac_comp
 Vcap cap 0 dc 0 ac 0
 
-.save v(vdd) v(rep) i(vcap) @m.xbias.xma.msky130_fd_pr__pfet_01v8[id]
+* start-up switch copy
+* The drawn bias generator's devices are renumbered by extraction, so the switch's current is read
+* from a kit device of XMA's size with its gate and drain held at the block's own timer and cz.
+Btimer timer_copy 0 V = v(xbias.timer)
+Bcz cz_held 0 V = v(xbias.cz)
+Vaid cz_copy cz_held 0
+XMA_copy cz_copy timer_copy vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+.save v(vdd) v(rep) i(vcap) i(vaid)
 
 .control
 set wr_singlescale
@@ -59,7 +67,7 @@ reset
 alter vcap dc = $level_volts
 tran 1n 10u
 let idis = -i(vcap)
-let aid = -@m.xbias.xma.msky130_fd_pr__pfet_01v8[id]
+let aid = i(vaid)
 wrdata startup_discharge.dat vdd idis aid
 .endc
 .end

@@ -336,6 +336,7 @@ LOOP_ROW = [
     ("XMCE", "n", 10, 18, 2, "vss vss vss", "cz"),
     ("XMCT", "n", 10, 10, 1, "vss vss", "timer"),
     ("XMV", "n", 0.5, 4, 1, "vcasn vss", "vcasn"),
+    ("XMCV", "n", 10, 12, 1, "vss vss", "vcasn"),
     ("XMN4", "n", 8, 8, 1, "nbias vss", "nbias"),
 ]
 LOOP_SD = "ndis vdd vss vcasn nbias"

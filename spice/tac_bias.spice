@@ -99,4 +99,10 @@ XMA cz timer vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 p
 * ramp; higher, the cascodes run out of headroom at the replica level.
 XMP2 vcasn pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.56 l=2.8 ad=0.45 as=0.45 pd=3.7 ps=3.7
 XMV vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* vcasn bypass, about 1 pF
+* The discharge cascodes kick vcasn at every ramp start. With the drawn block's 60 fF of wiring on
+* vcasn the range-0 loss growth read 0.10% at ff_hot, and 120 um2 of gate brings it to 0.08%. A
+* 2 pF bypass (0.06%) slowed vcasn's start-up on the diode's 0.8 uA enough that the charge current
+* took 2.2 us to settle at ss_cold.
+XMCV vss vcasn vss vss sky130_fd_pr__nfet_01v8 w=10 l=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
 .ends tac_bias
