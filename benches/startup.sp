@@ -30,7 +30,9 @@ Vcap cap 0 dc 0 ac 0
 
 * start-up switch copy
 * The drawn bias generator's devices are renumbered by extraction, so the switch's current is read
-* from a kit device of XMA's size with its gate and drain held at the block's own timer and cz.
+* from a kit device of XMA's size with its gate and drain held at the block's own timer and cz. The
+* source that holds the copy's drain also carries its drain junction's leakage, 0.54 pA at tt on the
+* schematic, where the switch's own drain-current probe read 0.00002 pA.
 Btimer timer_copy 0 V = v(xbias.timer)
 Bcz cz_held 0 V = v(xbias.cz)
 Vaid cz_copy cz_held 0

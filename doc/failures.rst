@@ -354,3 +354,21 @@ Op-point estimates over 30 samples gave a gain spread of 0.63, 0.54 and 0.45% fo
 twelve devices, and the gain bench read 0.57% for eight and 0.60% for ten on their own draws. Most
 of what remains comes from the charge units and the offset of their regulation loop (about 10 mV rms
 on x), so eight devices were kept.
+
+Drawn bias raised the ramp-start loss growth
+--------------------------------------------
+With the comparator and the bias generator drawn, the rampstart_growth row read 0.103% at ff_hot
+against its 0.1% (``signoff sim signoff/tac.toml rampstart`` at the three corners, -0.050% at
+ss_cold). The drawn comparator alone left it at 0.057%, and the drawn bias alone gave 0.105%. In
+hand runs of the ff_hot deck with capacitors taken out of the extracted bias netlist, removing all
+of them gave 0.062% and removing only the 18 on vcasn (63 fF, a third of it to vss and the rest to
+nbias, ndis and dref) gave 0.075%. The discharge cascodes kick vcasn at every ramp start, and the
+diode XMV holds it through only 0.8 uA. A bypass on vcasn made the row fall steadily, 0.096, 0.078,
+0.064 and 0.049% for an ideal 0.5, 1, 2 and 10 pF, while four times the diode current with 2 pF gave
+0.090%. A drawn 2 pF bypass slowed vcasn's start-up, and the charge current then took 2.19 us to
+settle at ss_cold against the startup row's 2 us. A second timed switch that held vcasn high through
+the start-up brought that back to 1.73 us but kept the discharge settle at 4.54 us at ff_hot. The
+bias generator now has 120 um2 of NMOS gate on vcasn (XMCV, about 1 pF),
+which gives 0.080% at ff_hot and -0.072% at ss_cold, with the charge settle at 1.52 to 1.70 us and
+the discharge settle at 3.21 to 4.07 us (``signoff sim signoff/tac.toml rampstart startup`` at the
+three corners).
