@@ -8,7 +8,7 @@ layout/tac_core.py draws it. tac_channel is the hierarchy file that the channel 
 
 | Block | Contents |
 |---|---|
-| tac_bias | 8 uA input diode, pbias diode at half a charge unit with 13 pF of MOS capacitance, vxref from a poly resistor, nbias for the comparator, a 0.5 uA discharge reference from an eight-device PMOS stack on pbias into four cascoded unit stacks, an lvt follower that drives ndis from their drain node, a start-up switch on a timer, vcasn |
+| tac_bias | 8 uA input diode, pbias diode at half a charge unit with 13 pF of MOS capacitance, vxref from a poly resistor, nbias for the comparator, a 0.5 uA discharge reference from an eight-device PMOS stack on pbias into four cascoded unit stacks, an lvt follower that drives ndis from their drain node, a start-up switch on a timer, vcasn from a diode with a 1 pF bypass |
 | tac_isrc | four separate 50/2.8 PMOS units of 16 uA, drain switches that dump three units to vss in range 1, one 40/0.5 lvt cascode regulated to vxref by a follower-shifted PMOS amplifier |
 | tac_steer | hvt 20/0.3 PMOS pair with make-before-break drivers, lvt replica diode (300/1) |
 | tac_cap | four 14x14 um cap_mim_m3_1 units (1.62 pF), NMOS reset switch to the replica |
@@ -106,4 +106,33 @@ array takes four columns of four-device unit stacks with a substrate tap down ea
 them.
 
 ![tac_core layout](plots/tac_core_layout.png)
+
+layout/tac_comp.py draws the comparator. The input pair is drawn as D A B B A D in 5/0.5 fingers
+(A on inn, B on inp) with o1 on the shared middle strip, and the mirror loads as D 3 4 4 3 D in 1/1
+fingers straight under the pair, so o1 runs down between them. The dummies sit between d1 strips
+with their gates on d1. The PMOS row is in an n-tap ring and the NMOS row in a p-tap ring, and the
+output inverter is drawn as its two kit transistors. The wiring on o1 and o2 sets part of the
+comparator's delay: with XM5's gate contacted under its drain strip the trip read -2.20 LSB at tt,
+and contacted at the far end -2.03 LSB. The comparator measures 26.4 by 23.0 um (605 um2) and
+carries 60 fF of wiring capacitance, 32 fF of it between vdd and vss.
+
+layout/tac_bias.py draws the bias generator as six blocks, each in its own ring, stacked from the
+reference stacks at the bottom to the pbias array at the top. In the pbias array the pbias diode
+and XMP3 are split into halves and the reference stack into its two series halves, the lower row is
+the upper one turned through 180 degrees about the centre, and dummies close both ends. Every finger
+on pbias is at least 12 um wide, in the model bin of the charge units' 12.5 um fingers, because 6 um
+fingers cut the charge current by about 9% against the schematic. The pbias capacitors sit beside
+and below the array. The input mirror is a 3 by 3 arrangement of 4/8 finger pairs with dummies at
+the row ends, the reference stacks are four rows of four series devices between two dummy rows
+with substrate taps between the rows, and XRX has a dummy strip on each side. The bias generator
+measures 95.9 by 149.6 um (14,341 um2) and carries 863 fF of wiring capacitance.
+
+The comparator and the bias generator never carried estimated wire loads of their own. The nets
+between blocks keep theirs in tac_channel and in the benches, because the channel's top level is
+not drawn. The figures of this section come from `signoff run signoff/tac_comp.toml` and
+`signoff run signoff/tac_bias.toml` on the tree of the commit that added them.
+
+![tac_comp layout](plots/tac_comp_layout.png)
+
+![tac_bias layout](plots/tac_bias_layout.png)
 
