@@ -605,8 +605,20 @@ Curves
    steering pair and discharge switches below it, and the discharge array and the 2x2 MIM
    capacitor at the bottom, each in its own guard ring.
 
-The curves are drawn by ``python3 -m tac.plots`` from the run folders of that run, and the layout
-by ``layout/tac_core.py --png``. The transfer curve shows the untrimmed offset of about 13 to 15
+.. figure:: plots/tac_comp_layout.png
+
+   The drawn comparator, 26.4 by 23.0 um: the input pair in a common centroid with the tail, bias
+   and second-stage PMOS in an n-tap ring at the top, and the mirror loads, nbias copy, second-stage
+   NMOS and the output inverter's NMOS in a p-tap ring below.
+
+.. figure:: plots/tac_bias_layout.png
+
+   The drawn bias generator, 95.9 by 149.6 um: the pbias array with the discharge reference stack
+   at the top, then the pbias capacitors, the vxref resistor, the input mirror, the follower and
+   loop row, and the four reference stacks with their cascodes at the bottom.
+
+The curves are drawn by ``python3 -m tac.plots`` from the run folders of that run, and the layouts
+by ``layout/tac_core.py --png``, ``layout/tac_comp.py --png`` and ``layout/tac_bias.py --png``. The transfer curve shows the untrimmed offset of about 13 to 15
 codes over t/LSB - 64, the same at every corner within 3 codes.
 
 Not characterised

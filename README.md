@@ -107,13 +107,32 @@ Magic's full rules, matches its schematic in LVS, and catches its planted layout
 |---|---|---|---|---|---|---|---|---|
 | INL of the end-of-charge voltage, range 0, drawn core alone, gain and offset fitted, no trim | at most 2 | 0.034831 | LSB | ss_cold | 0.0022418 | 0.034831 | met | extracted core |
 
+The comparator and the bias generator are drawn as well, and signoff/tac.toml now runs on all three
+extracted blocks. `signoff run signoff/tac.toml` on commit d37126c (2026-12-21, on all eight cores
+of the host, not a clean clone) met all 34 rows with them and caught the same three faults. Its
+figures differ from the tables above by the drawn blocks' wiring, for example an INL of 0.099 LSB
+at ss_cold, a slope ratio over mismatch of 3.942 to 4.030, a gain spread of 0.54% and a discharge
+settle of 4.07 us at ff_hot. The tables will come from the next clean-clone run. Each drawn block is
+judged alone by its own configuration (figures from `signoff run` of each on the same commit, the
+core's from the clean-clone run of 6e1542e, whose core is unchanged):
+
+| Block | Configuration | Area | Wiring capacitance | Row on the block alone | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| tac_core | signoff/tac_core.toml | 14,505 um2 | 840 fF | INL of the end-of-charge voltage, at most 2 LSB | 0.0070 | 0.035 | 0.0022 |
+| tac_comp | signoff/tac_comp.toml | 605 um2 | 60 fF | trip against the replica on the range-0 ramp, within 3 LSB | -2.03 | -1.93 | -2.46 |
+| tac_bias | signoff/tac_bias.toml | 14,341 um2 | 863 fF | supply ramp to charge and discharge currents within 1% and vxref and vcasn within 1 mV, at most 5 us | 3.15 | 3.34 | 4.02 |
+
+Every drawn block has zero DRC errors in the kit's KLayout deck and in Magic's full rules and matches
+its schematic in LVS.
+
 Power is taken from the whole vdd current, kit cells and switch buffers included, from the trigger
 to valid. Noise is an estimate from .noise.
 
-Five faults are planted. Four are caught: one discharge unit doubled (the typical function row),
-the saturation compare off by one (the control bench), a missing drain contact (LVS) and a dump
-switch of the discharge source wired to the wrong range polarity (the discharge ratio row, at every
-corner). The fifth, the regulation loop's compensation left out, is not caught, because the loop
+Six faults are planted. Five are caught: one discharge unit doubled (the typical function row),
+the saturation compare off by one (the control bench), a missing drain contact in the core (LVS), a
+dump switch of the discharge source wired to the wrong range polarity (the discharge ratio row, at
+every corner) and a tail strip of the comparator's input pair left off its track (LVS of
+signoff/tac_comp.toml). The fifth, the regulation loop's compensation left out, is not caught, because the loop
 keeps 60.7 to 65.9 degrees of phase margin without it, and it stands in signoff/pending.
 
 ## Using it
@@ -129,7 +148,7 @@ The two commands you will use most:
 
 | Command | What it does |
 |---|---|
-| `make tac` | Builds the control, draws the core and runs one range-0 conversion at 1.5 clock periods on the typical corner, printing the code |
+| `make tac` | Builds the control, draws the three blocks and runs one range-0 conversion at 1.5 clock periods on the typical corner, printing the code |
 | `make check` | Runs the tests, then `signoff run` on each configuration in signoff/, then prints signoff/pending |
 
 Other targets:
@@ -141,16 +160,17 @@ Other targets:
 | `make flow` | The control through the stock OpenROAD flow into build/flow, timed at the slow and fast corners |
 | `make crossed` | Each block's shortest bench once at eight crossed corners, and the routed control at four more cell libraries, outside CI (doc/corners.rst); it fails while a row is missed or a slack is negative there, and a row is missed today (function_typical, bounded at tt alone, and the charge droop at fs) |
 | `make sweep RANGE=1` | The end-of-charge voltage at 16 trigger phases with its INL, then the four full conversions of each range with their codes and conversion times |
-| `make layout` | Draws tac_core into build/gds/tac_core.gds with layout/tac_core.py, then runs signoff's DRC and LVS on it |
-| `make gds` | Only draws the core |
+| `make layout` | Draws tac_core, tac_comp and tac_bias into build/gds with their scripts in layout/, then runs signoff's DRC and LVS on each |
+| `make gds` | Only draws the three blocks |
 | `make cosim` | Builds the control's co-simulation library into build/cosim |
 | `make synth-check` | Synthesises the control with Yosys |
-| `make plots` | Reruns the steering bench, redraws doc/plots/steering.png and the layout picture, and draws the datasheet's curves from the run folders of the last `make signoff` |
+| `make plots` | Reruns the steering bench, redraws doc/plots/steering.png and the three layout pictures, and draws the datasheet's curves from the run folders of the last `make signoff` |
 | `make test` | Runs the pytest suite |
 | `make budget` | Prints the core-minutes of each bench, summed from the run folders of the last `make signoff` (`make check` prints it too) |
 
 `.ci/run` installs what is missing, builds everything from source and calls `make check`. Every
-bench of signoff/tac.toml runs on the extracted core, so `make tac` and `make sweep` draw it first.
+bench of signoff/tac.toml runs on the extracted core, comparator and bias generator, so `make tac`
+and `make sweep` draw them first.
 
 ## Design
 
