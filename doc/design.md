@@ -112,16 +112,17 @@ layout/tac_comp.py draws the comparator. The input pair is drawn as D A B B A D 
 fingers straight under the pair, so o1 runs down between them. The dummies sit between d1 strips
 with their gates on d1. The PMOS row is in an n-tap ring and the NMOS row in a p-tap ring, and the
 output inverter is drawn as its two kit transistors. The wiring on o1 and o2 sets part of the
-comparator's delay: with XM5's gate contacted under its drain strip the trip read -2.20 LSB at tt,
-and contacted at the far end -2.03 LSB. The comparator measures 26.4 by 23.0 um (605 um2) and
+comparator's delay: with XM5's gate bar passing under its drain strip the trip read -2.20 LSB at
+tt, and with the gate contacted at the far end of the device -2.03 LSB. The comparator measures 26.4 by 23.0 um (605 um2) and
 carries 60 fF of wiring capacitance, 32 fF of it between vdd and vss.
 
 layout/tac_bias.py draws the bias generator as six blocks, each in its own ring, stacked from the
 reference stacks at the bottom to the pbias array at the top. In the pbias array the pbias diode
 and XMP3 are split into halves and the reference stack into its two series halves, the lower row is
 the upper one turned through 180 degrees about the centre, and dummies close both ends. Every finger
-on pbias is at least 12 um wide, in the model bin of the charge units' 12.5 um fingers, because 6 um
-fingers cut the charge current by about 9% against the schematic. The pbias capacitors sit beside
+of the pbias diode, XMP3 and the reference stack is at least 12 um wide, in the model bin of the
+charge units' 12.5 um fingers, because 6 um fingers cut the charge current by about 9% against the
+schematic. The pbias capacitors sit beside
 and below the array. The input mirror is a 3 by 3 arrangement of 4/8 finger pairs with dummies at
 the row ends, the reference stacks are four rows of four series devices between two dummy rows
 with substrate taps between the rows, and XRX has a dummy strip on each side. The bias generator
