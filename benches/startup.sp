@@ -1,5 +1,7 @@
 TAC charge and discharge source start-up after a supply ramp
 .include ../spice/tac_core.spice
+.include ../spice/tac_bias.spice
+.include ../spice/tac_comp.spice
 * The capacitor is held at the corner's own mid-ramp level, the replica plus
 * 400 fC over the capacitance the deck measures. One run steers the charge
 * source into it and a second the discharge source, so its current is the
@@ -38,7 +40,7 @@ Bcz cz_held 0 V = v(xbias.cz)
 Vaid cz_copy cz_held 0
 XMA_copy cz_copy timer_copy vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-.save v(vdd) v(rep) i(vcap) i(vaid)
+.save v(vdd) v(rep) i(vcap) i(vaid) v(vxref) v(vcasn)
 
 .control
 set wr_singlescale
@@ -61,7 +63,9 @@ alter vcap dc = $level_volts
 alter vcap ac = 0
 tran 1n 5u
 let ichg = i(vcap)
-wrdata startup.dat vdd ichg
+let vxref_level = v(vxref)
+let vcasn_level = v(vcasn)
+wrdata startup.dat vdd ichg vxref_level vcasn_level
 
 * discharge source, with the current of the bias start-up switch into its node
 alterparam charging = 0

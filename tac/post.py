@@ -263,20 +263,22 @@ BIAS_VOLTAGE_BAND = 1e-3
 
 
 def post_bias(folder, log):
-    log("reading bias.dat")
-    waves = read_wrdata(folder / "bias.dat", ["vdd", "ichg", "idis", "vxref", "vcasn"])
+    log("reading startup.dat")
+    charge = read_wrdata(folder / "startup.dat", ["vdd", "ichg", "vxref_level", "vcasn_level"])
+    log("reading startup_discharge.dat")
+    discharge = read_wrdata(folder / "startup_discharge.dat", ["vdd", "idis"])
 
-    # Both unit currents must flow in their own direction before they can settle
-    for column in ("ichg", "idis"):
+    # Both currents must flow in their own direction before they can settle
+    for name, waves, column in (("startup.dat", charge, "ichg"), ("startup_discharge.dat", discharge, "idis")):
         final = final_mean(waves["time"], waves[column], column)
         if not final > 0:
-            raise MeasurementError(f"bias.dat: final {column} is {final:g} A, not a current through the unit")
+            raise MeasurementError(f"{name}: final {column} is {final:g} A, not a current into the capacitor")
 
     times = {
-        "charge_settle_us": settle_time("bias.dat", waves, "ichg", log),
-        "discharge_settle_us": settle_time("bias.dat", waves, "idis", log),
-        "vxref_settle_us": settle_time("bias.dat", waves, "vxref", log, BIAS_VOLTAGE_BAND),
-        "vcasn_settle_us": settle_time("bias.dat", waves, "vcasn", log, BIAS_VOLTAGE_BAND),
+        "charge_settle_us": settle_time("startup.dat", charge, "ichg", log),
+        "discharge_settle_us": settle_time("startup_discharge.dat", discharge, "idis", log),
+        "vxref_settle_us": settle_time("startup.dat", charge, "vxref_level", log, BIAS_VOLTAGE_BAND),
+        "vcasn_settle_us": settle_time("startup.dat", charge, "vcasn_level", log, BIAS_VOLTAGE_BAND),
     }
     latest = max(times, key=times.get)
     log(f"{latest} is the latest, {times[latest]:.4f} us")

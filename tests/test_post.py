@@ -377,21 +377,27 @@ def test_startup_discharge_record_missing_fails(tmp_path, monkeypatch, capsys):
     assert code != 0 and figures == {} and "startup_discharge.dat" in log
 
 
-# bias bench
+# bias bench, on the start-up records
 
-def write_bias(folder, stop=12e-6, discharge_sign=1.0):
-    # Four columns settling at their own rates after the supply ramp
+def write_bias(folder, stop=8e-6, discharge_sign=1.0):
+    # The charge record carries the two voltages, settling at their own rates
     time = np.unique(np.concatenate(([0, 1e-6, 2e-6], np.arange(1.2e-6, stop + 1e-10, 20e-9))))
-    supply_wave, charge = startup_columns(time, 16e-6, 0.2e-6, 1.2e-6, 0.0)
-    _, discharge = startup_columns(time, 125e-9, 0.5e-6, 1.2e-6, 3.0)
+    supply_wave, charge = startup_columns(time, 64e-6, 0.2e-6, 1.2e-6, 0.0)
     _, reference = startup_columns(time, 1.55, 0.1e-6, 1.2e-6, 0.0)
     _, cascode = startup_columns(time, 0.8, 0.3e-6, 1.2e-6, 0.0)
-    write_wrdata(folder / "bias.dat", stop, {
+    write_wrdata(folder / "startup.dat", stop, {
         "vdd": (time, supply_wave),
         "ichg": (time, charge),
+        "vxref_level": (time, reference),
+        "vcasn_level": (time, cascode),
+    })
+
+    # Discharge settles later, from above
+    time = np.unique(np.concatenate(([0, 1e-6, 2e-6], np.arange(1.2e-6, 10e-6 + 1e-10, 20e-9))))
+    supply_wave, discharge = startup_columns(time, 0.5e-6, 0.5e-6, 1.2e-6, 3.0)
+    write_wrdata(folder / "startup_discharge.dat", 10e-6, {
+        "vdd": (time, supply_wave),
         "idis": (time, discharge_sign * discharge),
-        "vxref": (time, reference),
-        "vcasn": (time, cascode),
     })
 
 
