@@ -1,16 +1,9 @@
 # TAC bias generator layout
 
-import argparse
-from pathlib import Path
-
-import klayout.db as db
-
 from tac_draw import (
-    POLY, LICON, NPC, PSDM, LI, MCON, MET1, MET3, SD, TRACK_PITCH, RISER_PITCH, ROW_GAP, nm, snap, fit,
-    centre, Canvas, mcon, mos, tap, ring, Wiring, write_png,
+    POLY, LICON, NPC, PSDM, LI, MCON, MET1, MET3, SD, TRACK_PITCH, RISER_PITCH, ROW_GAP, nm, snap,
+    fit, centre, mcon, mos, tap, ring, Wiring, draw,
 )
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # precision poly resistor layers
 RPM = (86, 20)
@@ -414,26 +407,5 @@ def build(cv):
         cv.text(MET3, net, wiring.riser_x[net], max(wiring.riser_y[net]))
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw tac_bias into a GDS file.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "tac_bias.gds"))
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("tac_bias")
-    build(Canvas(cell))
-
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    box = cell.bbox()
-    print(f"tac_bias: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um written to {out}")
-    if args.png:
-        write_png(out, Path(args.png))
-        print(f"tac_bias: picture written to {args.png}")
-
-
 if __name__ == "__main__":
-    main()
+    draw("tac_bias", build)

@@ -1,16 +1,9 @@
 # TAC comparator layout
 
-import argparse
-from pathlib import Path
-
-import klayout.db as db
-
 from tac_draw import (
-    POLY, LICON, NPC, LI, MET1, MET2, SD, TRACK_PITCH, nm, snap, fit, stretch, centre, Canvas, mcon,
-    via1, wire, mos, tap, ring, write_png,
+    POLY, LICON, NPC, LI, MET1, MET2, SD, TRACK_PITCH, nm, snap, fit, stretch, centre, mcon, via1,
+    wire, mos, tap, ring, draw,
 )
-
-ROOT = Path(__file__).resolve().parents[1]
 
 BAR = 330
 BAR_GAP = 170
@@ -224,22 +217,18 @@ def build(cv):
     vias.append(("o1", strip_centre(pair, 3)))
 
     # tie the dummies and the mirror gate bar to d1
-    for li, outer, inner in ((dummy_li[0], 0, 1), (dummy_li[1], 6, 5)):
-        x = centre(li)[0]
+    def tie(device, li, x, outer, inner):
         y = contact(cv, li, x)
-        left = min(pair.sd[outer][0], pair.sd[inner][0])
-        right = max(pair.sd[outer][2], pair.sd[inner][2])
+        left = min(device.sd[outer][0], device.sd[inner][0])
+        right = max(device.sd[outer][2], device.sd[inner][2])
         cv.box(MET1, left, y - 145, right, y + 145)
-        run(cv, pair, outer, y)
-        run(cv, pair, inner, y)
+        run(cv, device, outer, y)
+        run(cv, device, inner, y)
+
+    for li, outer, inner in ((dummy_li[0], 0, 1), (dummy_li[1], 6, 5)):
+        tie(pair, li, centre(li)[0], outer, inner)
     for outer, inner in ((0, 1), (6, 5)):
-        x = strip_centre(load, inner)
-        y = contact(cv, load_li, x)
-        left = min(load.sd[outer][0], load.sd[inner][0])
-        right = max(load.sd[outer][2], load.sd[inner][2])
-        cv.box(MET1, left, y - 145, right, y + 145)
-        run(cv, load, outer, y)
-        run(cv, load, inner, y)
+        tie(load, load_li, strip_centre(load, inner), outer, inner)
 
     # join each net along its track
     for net in TRACKS:
@@ -270,26 +259,5 @@ def build(cv):
         cv.text(MET2, net, x, y - 160)
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw tac_comp into a GDS file.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "tac_comp.gds"))
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("tac_comp")
-    build(Canvas(cell))
-
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    box = cell.bbox()
-    print(f"tac_comp: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um written to {out}")
-    if args.png:
-        write_png(out, Path(args.png))
-        print(f"tac_comp: picture written to {args.png}")
-
-
 if __name__ == "__main__":
-    main()
+    draw("tac_comp", build)

@@ -1,17 +1,10 @@
 # TAC core layout
 
-import argparse
-from pathlib import Path
-
-import klayout.db as db
-
 from tac_draw import (
     POLY, LICON, NPC, LI, MCON, MET1, MET2, MET3, VIA3, MET4, CAPM, SD, TRACK_PITCH, RISER_PITCH,
-    ROW_GAP, nm, snap, fit, centre, Canvas, Device, mcon, via1, via2, via3, wire, mos, tap, ring,
-    Wiring, write_png,
+    ROW_GAP, nm, snap, fit, centre, Device, mcon, via1, via2, via3, wire, mos, tap, ring, Wiring,
+    draw,
 )
-
-ROOT = Path(__file__).resolve().parents[1]
 
 
 # charge units
@@ -452,26 +445,5 @@ def build(cv):
             raise ValueError(f"port {net} is not drawn")
 
 
-def main():
-    parser = argparse.ArgumentParser(description="Draw tac_core into a GDS file.")
-    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / "tac_core.gds"))
-    parser.add_argument("--png", help="also write a picture of the layout")
-    args = parser.parse_args()
-
-    layout = db.Layout()
-    layout.dbu = 0.001
-    cell = layout.create_cell("tac_core")
-    build(Canvas(cell))
-
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(out))
-    box = cell.bbox()
-    print(f"tac_core: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um written to {out}")
-    if args.png:
-        write_png(out, Path(args.png))
-        print(f"tac_core: picture written to {args.png}")
-
-
 if __name__ == "__main__":
-    main()
+    draw("tac_core", build)

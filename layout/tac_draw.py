@@ -1,7 +1,8 @@
-# Drawing helpers shared by the klayout.db scripts of the drawn blocks: the kit's layers, MOS devices,
-# taps and rings, contacts and vias, straight met2 tracks joined by met3 risers, and the PNG export.
+# Layout drawing helpers
 
+import argparse
 import os
+from pathlib import Path
 
 import klayout.db as db
 
@@ -292,3 +293,26 @@ def write_png(layout_path, png_path, width=1000):
     height = int(width * box.height() / box.width())
     png_path.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(png_path), width, height, 0, 1, 0, box, False)
+
+
+def draw(name, build):
+    # write the block's GDS, and a picture on request
+    root = Path(__file__).resolve().parents[1]
+    parser = argparse.ArgumentParser(description=f"Draw {name} into a GDS file.")
+    parser.add_argument("--out", default=str(root / "build" / "gds" / f"{name}.gds"))
+    parser.add_argument("--png", help="also write a picture of the layout")
+    args = parser.parse_args()
+
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    build(Canvas(cell))
+
+    out = Path(args.out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(out))
+    box = cell.bbox()
+    print(f"{name}: {box.width() / 1000:.2f} x {box.height() / 1000:.2f} um written to {out}")
+    if args.png:
+        write_png(out, Path(args.png))
+        print(f"{name}: picture written to {args.png}")
