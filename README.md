@@ -114,13 +114,14 @@ figures differ from the tables above by the drawn blocks' wiring, for example an
 at ss_cold, a slope ratio over mismatch of 3.942 to 4.030, a gain spread of 0.54% and a discharge
 settle of 4.07 us at ff_hot. The tables will come from the next clean-clone run. Each drawn block is
 judged alone by its own configuration (figures from `signoff run` of each on the same commit, the
-core's from the clean-clone run of 6e1542e, whose core is unchanged):
+bias generator's on commit 2c685c4, where its bench became the channel's start-up deck, and the core's
+from the clean-clone run of 6e1542e, whose core is unchanged):
 
 | Block | Configuration | Area | Wiring capacitance | Row on the block alone | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | tac_core | signoff/tac_core.toml | 14,505 um2 | 840 fF | INL of the end-of-charge voltage, at most 2 LSB | 0.0070 | 0.035 | 0.0022 |
 | tac_comp | signoff/tac_comp.toml | 605 um2 | 60 fF | trip against the replica on the range-0 ramp, within 3 LSB | -2.03 | -1.93 | -2.46 |
-| tac_bias | signoff/tac_bias.toml | 14,341 um2 | 863 fF | supply ramp to charge and discharge currents within 1% and vxref and vcasn within 1 mV, at most 5 us | 3.15 | 3.34 | 4.02 |
+| tac_bias | signoff/tac_bias.toml | 14,341 um2 | 863 fF | supply ramp to charge and discharge currents within 1% and vxref and vcasn within 1 mV, at most 5 us | 3.15 | 3.33 | 4.03 |
 
 Every drawn block has zero DRC errors in the kit's KLayout deck and in Magic's full rules and matches
 its schematic in LVS.

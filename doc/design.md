@@ -131,7 +131,7 @@ measures 95.9 by 149.6 um (14,341 um2) and carries 863 fF of wiring capacitance.
 The comparator and the bias generator never carried estimated wire loads of their own. The nets
 between blocks keep theirs in tac_channel and in the benches, because the channel's top level is
 not drawn. The figures of this section come from `signoff run signoff/tac_comp.toml` and
-`signoff run signoff/tac_bias.toml` on commit d37126c.
+`signoff run signoff/tac_bias.toml` on commits d37126c and 2c685c4 (the same layout).
 
 ![tac_comp layout](plots/tac_comp_layout.png)
 
