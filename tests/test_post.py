@@ -188,6 +188,18 @@ def test_noise_white_sources(tmp_path, monkeypatch, capsys):
     assert figures["sigma_t_ps"] == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-4)
 
 
+def test_noise_discharge_white_over_full_ramp(tmp_path, monkeypatch, capsys):
+    write_noise(tmp_path, discharge=1e-13)
+    code, figures, log = run_main("noise", tmp_path, monkeypatch, capsys)
+    assert code == 0, log
+
+    # White noise S over the full-scale ramp tau gives a charge of sqrt(S tau / 2), taken at Ichg
+    ramp_window = 2 * T0 * 64e-6 / 0.5e-6
+    expected = np.sqrt(1e-26 * ramp_window / 2) / 64e-6 * 1e12
+    assert figures["flicker_limit_hz"] > 0
+    assert figures["sigma_discharge_ps"] == pytest.approx(expected, rel=0.02)
+
+
 def test_noise_larger_source_dominates_in_either_order(tmp_path, monkeypatch, capsys):
     write_noise(tmp_path, charge=1e-11, discharge=1e-13)
     _, high_charge, _ = run_main("noise", tmp_path, monkeypatch, capsys)
