@@ -20,7 +20,6 @@ STEER_START = 3e-9
 STEER_WINDOW = 0.5e-9
 STEER_GUARD = 0.1e-9
 RANGE0_PERIOD = 6.25e-9
-HOLD_CYCLES = 4
 BOLTZMANN = 1.380649e-23
 RESTART_LEAD = 1e-9
 
@@ -470,8 +469,13 @@ def post_noise(folder, log):
     stretch = charge_current / discharge_current
     charge_window = 2 * RANGE0_PERIOD
     ramp_window = charge_window * stretch
-    f_low = 1 / (charge_window + HOLD_CYCLES * RANGE0_PERIOD + ramp_window)
-    log(f"flicker limit {f_low:.4g} Hz, the time from the reset opening to the end of the ramp")
+
+    # Integrate every spectrum from 1 kHz, three decades under 1/ramp_window (about 0.6 MHz), so
+    # each window's white noise is taken over its whole transfer (0.3% of the ramp's is lost). The
+    # limit is kept for flicker noise, because a current that wanders slower than a millisecond
+    # moves the gain of many successive conversions together and is counted as gain drift.
+    f_low = 1e3
+    log(f"flicker limit {f_low:.4g} Hz, against 1/ramp of {1 / ramp_window:.4g} Hz")
 
     charge = read_wrdata(folder / "noise_charge.dat", ["density"], scale="frequency")
     discharge = read_wrdata(folder / "noise_discharge.dat", ["density"], scale="frequency")

@@ -165,7 +165,7 @@ def test_noise_white_sources(tmp_path, monkeypatch, capsys):
     code, figures, log = run_main("noise", tmp_path, monkeypatch, capsys)
     assert code == 0, log
 
-    # White current noise on a capacitor over a window Tw, integrated from f_low in closed form
+    # White current noise on a capacitor over a window Tw, integrated from the post's f_low in closed form
     charge_window = 12.5e-9
     ramp_window = charge_window * 128
     f_low = figures["flicker_limit_hz"]
@@ -183,7 +183,7 @@ def test_noise_white_sources(tmp_path, monkeypatch, capsys):
     # Comparator noise over the ramp slope and the stretch
     sigma_volts = 1e-6 * np.sqrt(1e10 - f_low) / 20
     assert figures["sigma_comparator_ps"] == pytest.approx(sigma_volts / (0.5e-6 / 1.6e-12) / 128 * 1e12, rel=0.01)
-    assert f_low == pytest.approx(1 / (12.5e-9 + 4 * 6.25e-9 + ramp_window), rel=1e-6)
+    assert 0 < f_low * ramp_window <= 0.02
     parts = [figures[name] for name in ("sigma_charge_ps", "sigma_discharge_ps", "sigma_comparator_ps", "sigma_reset_ps")]
     assert figures["sigma_t_ps"] == pytest.approx(np.sqrt(np.sum(np.square(parts))), rel=1e-4)
 
