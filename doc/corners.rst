@@ -98,7 +98,10 @@ and no mismatch samples ran.
 Figures
 -------
 
-Copied from build/crossed/spec/values.csv of the run above. The limits are those of the rows of
+Copied from build/crossed/spec/values.csv of the run above, except the timing-noise row. That row
+comes from the noise bench alone at the eight corners (``signoff sim corners/crossed.toml noise
+--corner`` with the eight names ``--samples 0``) on commit 21db36f, with the drawn core, comparator
+and bias, and every spectrum integrated from 1 kHz. The limits are those of the rows of
 signoff/tac.toml; rows that the specification bounds at the typical corner alone (power, noise) are
 given for reference.
 
@@ -231,15 +234,15 @@ given for reference.
      - 20
      - 40
      - 10
-   * - Timing noise (noise), ps rms
-     - 6.8
-     - 7.4
-     - 7.5
-     - 10.1
-     - 8.8
-     - 6.9
-     - 6.6
-     - 7.2
+   * - Timing noise (noise), ps rms, integrated from 1 kHz (run named above)
+     - 10.8
+     - 11.3
+     - 11.4
+     - 13.9
+     - 12.7
+     - 10.8
+     - 10.6
+     - 11.4
    * - Replica, range 0 / range 1 (stab), V
      - 0.506 / 0.451
      - 0.460 / 0.396

@@ -191,7 +191,8 @@ which ``signoff run signoff/tac.toml`` ran every bench at three corners: tt (1.8
 (1.62 V, 0 C, low MIM capacitance) and ff_hot (1.98 V, 70 C, high MIM capacitance), with ten
 fixed-seed mismatch samples at tt for the slope ratio. Every transistor figure comes from the
 extracted layout of the core (capacitance only) with the bias, comparator, window and the control's
-buffers from their schematics. Where says which netlist or model a row ran on.
+buffers from their schematics. Where says which netlist or model a row ran on. The timing-noise row
+is the exception: it comes from the noise run given under Timing noise.
 
 .. list-table::
    :header-rows: 1
@@ -295,15 +296,15 @@ buffers from their schematics. Where says which netlist or model a row ran on.
      - 6.9805
      - met
      - extracted core
-   * - Input-referred timing noise, range 0, estimate from .noise
+   * - Input-referred timing noise, range 0, estimate from .noise (Timing noise below)
      - at most 15
-     - 7.3962
+     - 11.226
      - ps
      - tt
-     - 7.3962
-     - 7.3962
+     - 11.226
+     - 11.226
      - met
-     - extracted core
+     - extracted core, comparator and bias
    * - Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp
      - at least 45
      - 90.304
@@ -581,6 +582,46 @@ tt (``signoff sim signoff/tac.toml tac --corner tt --at range_select=1`` on comm
 The discharge bias of commit 40b242f adds the 40 uA of its ndis follower. On that commit the tac
 bench reads 0.303 mW at tt, 0.269 mW at ss_cold and 0.336 mW at ff_hot (``signoff sim
 signoff/tac.toml tac``), which the tables above do not include yet.
+
+Timing noise
+~~~~~~~~~~~~
+
+The input-referred timing noise of a full-scale range-0 conversion is 11.2 ps rms at tt, against
+15 ps for row noise. It is an estimate from .noise: each source is taken at its own operating point
+and integrated over its window, the charge current over 2T, the discharge current over the 1.6 us
+ramp and referred to the charge current, and the comparator's input noise over the ramp slope and
+the stretch. Every spectrum is integrated from 1 kHz, so the white noise of each window counts in
+full. Current noise slower than that is counted as a drift of the gain. The sources are taken as
+independent. The figures come from ``signoff sim signoff/tac.toml noise --corner tt,ss_cold,ff_hot``
+on commit 21db36f, with the drawn core, comparator and bias extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, ps rms
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Total
+     - 11.23
+     - 10.85
+     - 12.64
+   * - Charge current over 2T
+     - 6.27
+     - 6.08
+     - 6.37
+   * - Discharge current over the ramp
+     - 7.61
+     - 7.60
+     - 7.76
+   * - Comparator
+     - 5.20
+     - 4.64
+     - 7.54
+   * - Reset kT/C
+     - 1.31
+     - 1.20
+     - 1.46
 
 Curves
 ~~~~~~

@@ -259,7 +259,7 @@ Review of the drawn channel
 The landed channel with its drawn core was read from its netlists and plots and run outside CI: the
 inl deck at 16 other trigger phases, a 300-sample estimate of the charge and discharge currents, and
 one conv run at tt for its cost. The plan's next steps were reviewed at the same time, and two of
-those findings (5 and 6 below) bear on this channel as it stands.
+those findings (4 and 5 below) bear on this channel as it stands.
 
 .. list-table::
    :header-rows: 1
@@ -322,3 +322,22 @@ those findings (5 and 6 below) bear on this channel as it stands.
      - The start-up switch ends by time, from the supply ramp, and the loop of finding 2 settles the
        rest. The switch's current after start-up is 0.0036 pA at worst (ff_hot, commit 40b242f).
      - startup_switch_off row at every corner.
+
+Found in the noise post
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The noise post clipped every spectrum at 0.6 MHz, the ramp window's first null, dropping most
+       discharge white noise: 7.59 ps where 11.23 ps holds (tt).
+     - moderate
+     - Integrate from 1 kHz.
+     - noise row; tests of the noise post.

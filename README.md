@@ -73,7 +73,7 @@ the gain spread row 30.
 | Code slope ratio, range 0 over range 1, fixed-seed mismatch | at least 3.88, at most 4.12 | 4.0394 |  | tt sample 4 | 3.9808 | 4.0394 | met | extracted core |
 | Full-scale conversion time, range 0 | at most 2 | 1.7712 | us | ss_cold | 1.7246 | 1.7712 | met | extracted core |
 | Full-scale conversion time, range 1 | at most 7.5 | 6.9028 | us | ss_cold | 6.7971 | 6.9028 | met | extracted core |
-| Input-referred timing noise, range 0, estimate from .noise | at most 15 | 7.6748 | ps | tt | 7.6748 | 7.6748 | met | extracted core |
+| Input-referred timing noise, range 0, estimate from .noise | at most 15 | 11.226 | ps | tt | 11.226 | 11.226 | met | extracted core, comparator and bias (noise run below) |
 | Phase margin of the regulated-cascode loop, both ranges, both ends of the ramp | at least 45 | 90.301 | deg | ss_cold | 90.301 | 95.988 | met | extracted core |
 | Supply ramp to charge current within 1% of final | at most 2 | 1.7032 | us | ss_cold | 1.6595 | 1.7032 | met | extracted core |
 | Model against transistors, four full conversions in each range | at most 1 | 1 | LSB | tt | 0 | 1 | met | model and extracted core |
@@ -127,7 +127,11 @@ Every drawn block has zero DRC errors in the kit's KLayout deck and in Magic's f
 its schematic in LVS.
 
 Power is taken from the whole vdd current, kit cells and switch buffers included, from the trigger
-to valid. Noise is an estimate from .noise.
+to valid. Noise is an estimate from .noise, with every spectrum integrated from 1 kHz, three
+decades under the inverse of the 1.6 us ramp, so the white noise of each window counts in full. Its
+row in the table comes from `signoff sim signoff/tac.toml noise --corner tt,ss_cold,ff_hot` on
+commit 21db36f, on the three drawn blocks, and not from the run of the table: 11.23 ps at tt with a
+discharge part of 7.61 ps (10.85 and 7.60 ps at ss_cold, 12.64 and 7.76 ps at ff_hot).
 
 Six faults are planted. Five are caught: one discharge unit doubled (the typical function row),
 the saturation compare off by one (the control bench), a missing drain contact in the core (LVS), a

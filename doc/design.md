@@ -34,13 +34,15 @@ three corners, because the reference stacks themselves lag 42 deg at 400 kHz (a 
 commit 40b242f that breaks the loop at the follower's gate). At power-up a switch holds the loop's
 capacitor at vdd until a timer in tac_bias runs out, about 1.2 us after the supply starts, and ndis
 then settles from above. The discharge current is within 1% in 2.8 to 3.4 us from the start of the
-ramp (startup bench at the three corners on commit 40b242f). Passing the stacks' noise up to the
-crossover raises the discharge part of the timing noise from 2.4 to 3.2 ps and the total from 7.40
-to 7.67 ps (noise bench at tt on commits 0e67a95 and 40b242f). The kit's xhigh poly model gives the
-loop's 100 kOhm about a twentieth of its thermal noise voltage in ngspice (a .noise probe of the
-resistor alone against a plain 100 kOhm: 1.9 against 40.7 nV/rtHz). With a plain 100 kOhm in its
-place, a copy of the noise deck at tt reads 7.75 ps (discharge part 3.40 ps), so the bench reads
-0.07 ps low.
+ramp (startup bench at the three corners on commit 40b242f). The loop passes the stacks' noise up to its
+crossover, and that noise counts over the whole transfer of the 1.6 us ramp. The noise bench, which
+integrates every spectrum from 1 kHz, reads a timing noise of 11.23 ps at tt with a discharge part
+of 7.61 ps, 10.85 and 7.60 ps at ss_cold, and 12.64 and 7.76 ps at ff_hot (`signoff sim
+signoff/tac.toml noise --corner tt,ss_cold,ff_hot` on commit 21db36f, drawn core, comparator and
+bias). The kit's xhigh poly model gives the loop's 100 kOhm about a twentieth of its thermal noise
+voltage in ngspice (a .noise probe of the resistor alone against a plain 100 kOhm: 1.9 against
+40.7 nV/rtHz). With a plain 100.1 kOhm (the model's value at tt) in its place, a copy of that run's
+deck at tt reads 11.37 ps (discharge part 7.83 ps), so the bench reads 0.15 ps low.
 
 The steering pair is high-threshold, so the switch that carries the charge current stays saturated
 up to the ramp top at every corner and src sits flat at 1.24 to 1.33 V. At the ss_cold ramp top src
@@ -66,7 +68,7 @@ benches share benches/channel_fixture.spice (supply, bias current, the channel a
 | tac | code, interval_ns, code_error, tconv_us, power_mw |
 | inl | inl_lsb over 16 phases of range 0, gain and held voltages |
 | conv | four codes a range, code_step_min, slope_ratio, and tconv_r0_us and tconv_r1_us at the full scale of 2T, fitted from the four conversion times (range 1 first, then range 0 right after the range settle). Its deck (conv.sp) also runs one range alone after reset, for the model bench |
-| noise | sigma_t_ps, an estimate from .noise (ngspice has no periodic noise analysis), with each source and the flicker limit it uses; the comparator's reference is the replica itself |
+| noise | sigma_t_ps, an estimate from .noise (ngspice has no periodic noise analysis), with each source and the flicker limit it uses (1 kHz); the comparator's reference is the replica itself |
 | stab | pm_deg, the worst of both ranges with the capacitor held at the replica and at the replica plus the corner's full-scale ramp |
 | startup | after a 1 us supply ramp, with the capacitor held mid-ramp: settle_us for the charge current, then in a second run discharge_settle_us for the discharge current and aid_pa, the start-up switch's current at the end of that run |
 | gain | ratio_r0 and ratio_r1, the charge over the discharge current of each range, with the capacitor held 0.375 V above the replica and each source steered into it in its own window, starting from an operating point |
