@@ -89,8 +89,8 @@ In ngspice
 
 In ngspice the logic runs through d_cosim with Verilator and is two-state. Hold rst_n low across at
 least one clock edge, because a reset that is low from the start is applied only at the first edge.
-The bridges switch at 0.3 and 0.7 of vdd and drive 0 to vdd with 10 ps delays, and each output
-reaches its pin through a kit buf_2.
+The bridges switch at 0.3 and 0.7 of vdd and drive 0 to vdd with 10 ps delays. dis, arm and rst_req
+reach their pins through a kit buf_2, and code and valid are driven by the bridge itself.
 
 Verification
 ------------

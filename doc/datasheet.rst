@@ -102,7 +102,7 @@ Operating conditions
    * - rst_n
      - low across at least two rising clock edges
    * - Loads on code and valid
-     - 10 fF each, as simulated; each pin is driven by a kit buf_2
+     - 10 fF each, as simulated, driven by the control's output bridge
 
 The channel was simulated only with 8 uA on ibias. The charge and discharge currents are both
 mirrored from it, so the gain of the code rests on their ratio, but the headroom of the charge
@@ -149,7 +149,9 @@ without a code, because it may have met the arming edge.
 At full scale (2T) the first edge that accepts the next trigger comes 1.81 us after a trigger in
 range 0 and 7.16 us after it in range 1 at ff_hot, the corner with the longest conversion, so the
 channel converts periodic events at up to about 550 kHz in range 0 and about 140 kHz in range 1.
-valid and the new code appear 150 to 194 ps after the clock edge at the three corners (tac bench).
+In simulation, valid and the new code are driven by the control's output bridge, 150 to 194 ps after
+the clock edge (tac bench). On the chip they come from the routed control, whose clock-to-output
+delay is not given here.
 
 A trigger while the channel is not armed does nothing, because the trigger flip-flop takes arm as
 its data. A second trigger during the charge does nothing either.
@@ -171,17 +173,19 @@ and abort_function).
 Power-up
 --------
 
-After a 1 us supply ramp, the charge current is within 1% of its final value 1.66 to 1.70 us after
-the ramp starts, and the discharge current 2.8 to 3.4 us after it, at every corner (rows startup
-and discharge_startup, ``signoff sim signoff/tac.toml startup`` at tt, ss_cold and ff_hot on commit
-40b242f). A start-up switch in tac_bias holds the discharge bias high until a timer charged from
-the bias runs out, about 1.2 us after the supply starts, and the bias then settles from above. The
-switch stays off after that (row startup_switch_off).
+After a 1 us supply ramp, the charge current is within 1% of its final value 1.52 to 1.70 us after
+the ramp starts, and the discharge current 3.21 to 4.07 us after it, at tt, ss_cold and ff_hot
+(rows startup and discharge_startup, ``signoff sim signoff/tac.toml startup --corner
+tt,ss_cold,ff_hot`` on commit 6dc1673, with the drawn bias generator, core and comparator
+extracted). These times hold with 8 uA on ibias from the start of the ramp. A start-up switch in
+tac_bias holds the discharge bias high until a timer charged from the bias runs out, about 1.2 us
+after the supply starts (the same deck with the timer recorded), and the bias then settles from
+above. The switch stays off after that (row startup_switch_off).
 
 The timer counts from the supply ramp, so a slower ramp leaves more of the settling to the bias
-loop. With a 10 us ramp the discharge current settled 4.3 us after the supply reached its level
-(the startup deck with a stretched ramp, tt, on commit 40b242f). Leave 5 us between the supply
-reaching its level and the first trigger whose code you keep.
+loop. Leave 5 us between the supply reaching its level and the first trigger whose code you keep,
+after a supply ramp of 1 us. After ramps of 5 to 10 us this wait fails, because at tt and ss_cold
+the discharge current is still settling 5 us after the supply is up.
 
 Performance
 -----------
@@ -554,7 +558,7 @@ Per corner
      - 7.05
      - 7.00
      - 7.16
-   * - valid and code after the clock edge (tac), ps
+   * - valid and code after the clock edge, from the control's output bridge (tac), ps
      - 167
      - 194
      - 150

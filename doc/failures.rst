@@ -340,7 +340,8 @@ probe decks with ideal pulses). The start-up switch now holds the capacitor at v
 from above, where the stacks carry more than their current and respond fast. With a 16 uA sink under
 the follower ndis fell too slowly, the stacks ran the capacitor down below its level, and the
 discharge current undershot to about 20% of its value at ff_hot and settled only at 5.4 us (probe
-deck at the three corners). The sink is now 40 uA, which gives 2.8 to 3.4 us in the startup bench.
+deck at the three corners). The sink is now 40 uA, which gave 2.8 to 3.4 us in the startup bench on
+that commit's schematic bias.
 
 Larger discharge reference slowed the charge start-up
 -----------------------------------------------------

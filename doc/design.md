@@ -33,8 +33,9 @@ long gates on ndis. The loop crosses over at 400 to 418 kHz with 74.5 to 76.1 de
 three corners, because the reference stacks themselves lag 42 deg at 400 kHz (a probe deck on
 commit 40b242f that breaks the loop at the follower's gate). At power-up a switch holds the loop's
 capacitor at vdd until a timer in tac_bias runs out, about 1.2 us after the supply starts, and ndis
-then settles from above. The discharge current is within 1% in 2.8 to 3.4 us from the start of the
-ramp (startup bench at the three corners on commit 40b242f). The loop passes the stacks' noise up to its
+then settles from above. After a 1 us ramp, with 8 uA on ibias from its start, the discharge current
+is within 1% in 3.21 to 4.07 us from the start of the ramp (startup bench at the three corners on
+commit 6dc1673, drawn bias generator). The loop passes the stacks' noise up to its
 crossover, and that noise counts over the whole transfer of the 1.6 us ramp. The noise bench, which
 integrates every spectrum from 1 kHz, reads a timing noise of 11.23 ps at tt with a discharge part
 of 7.61 ps, 10.85 and 7.60 ps at ss_cold, and 12.64 and 7.76 ps at ff_hot (`signoff sim
