@@ -590,14 +590,14 @@ signoff/tac.toml tac``), which the tables above do not include yet.
 Timing noise
 ~~~~~~~~~~~~
 
-The input-referred timing noise of a full-scale range-0 conversion is 11.2 ps rms at tt, against
-15 ps for row noise. It is an estimate from .noise: each source is taken at its own operating point
-and integrated over its window, the charge current over 2T, the discharge current over the 1.6 us
-ramp and referred to the charge current, and the comparator's input noise over the ramp slope and
-the stretch. Every spectrum is integrated from 1 kHz, so the white noise of each window counts in
-full. Current noise slower than that is counted as a drift of the gain. The sources are taken as
-independent. The figures come from ``signoff sim signoff/tac.toml noise --corner tt,ss_cold,ff_hot``
-on commit 21db36f, with the drawn core, comparator and bias extracted.
+The input-referred timing noise of a full-scale range-0 conversion is an estimate from .noise. Each
+source is taken at its own operating point and integrated over its window: the charge current over
+2T, the discharge current over the 1.6 us ramp and referred to the charge current, and the
+comparator's input noise over the ramp slope and the stretch. Every spectrum is integrated from
+1 kHz, so the white noise of each window counts in full, and current noise slower than that is
+counted as a drift of the gain. The sources are taken as independent. The figures come from
+``signoff sim signoff/tac.toml noise --corner tt,ss_cold,ff_hot`` on commit 21db36f, with the
+drawn core, comparator and bias extracted.
 
 .. list-table::
    :header-rows: 1

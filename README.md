@@ -130,8 +130,9 @@ Power is taken from the whole vdd current, kit cells and switch buffers included
 to valid. Noise is an estimate from .noise, with every spectrum integrated from 1 kHz, three
 decades under the inverse of the 1.6 us ramp, so the white noise of each window counts in full. Its
 row in the table comes from `signoff sim signoff/tac.toml noise --corner tt,ss_cold,ff_hot` on
-commit 21db36f, on the three drawn blocks, and not from the run of the table: 11.23 ps at tt with a
-discharge part of 7.61 ps (10.85 and 7.60 ps at ss_cold, 12.64 and 7.76 ps at ff_hot).
+commit 21db36f, on the three drawn blocks, and not from the run of the table. In that run the
+discharge current's part is 7.61 ps at tt, and the total and that part are 10.85 and 7.60 ps at
+ss_cold and 12.64 and 7.76 ps at ff_hot.
 
 Six faults are planted. Five are caught: one discharge unit doubled (the typical function row),
 the saturation compare off by one (the control bench), a missing drain contact in the core (LVS), a
