@@ -274,8 +274,8 @@ Two-core CI run
 ---------------
 
 The proof that CI lands on a host with two cores is a clean clone run by ``.ci/run`` under ``taskset
--c 0,1``, with an empty HOME and CI=true, on the 8-core host of this page. Three attempts are
-recorded, all on 2026-12-21:
+-c 0,1``, with an empty HOME. Attempts 1 to 3 ran with CI=true on the 8-core host of this page, all
+on 2026-12-21:
 
 - Attempt 1, commit ab25127, exited 0 after 150 minutes (``make check`` 149). From its 42nd to its
   65th minute a second clean-clone run shared the host on two other cores and was then stopped, and
@@ -290,8 +290,18 @@ recorded, all on 2026-12-21:
 All three ended SIGNOFF OPEN for signoff/tac.toml (every row met, the compensation fault not caught)
 and SIGNOFF PASS for signoff/tac_core.toml, against the 110 minutes allowed, and every figure of the
 tac table was the same in all three. The simulation runs of both configurations, fault reruns
-included, add up to 290 core-minutes in attempts 1 and 2 and 321 in attempt 3. The best attempt is
-attempt 2, at 149 minutes and 290 core-minutes.
+included, add up to 290 core-minutes in attempts 1 and 2 and 321 in attempt 3.
+
+Attempt 4 ran on another 8-core host, with the drawn comparator and bias generator and their own
+configurations. A clean clone of commit 45d9948 run by ``.ci/run`` on all eight cores took 17
+minutes (``make check`` 17) and 113.5 core-minutes, and conv at tt took 229 s. A second clean clone
+of the same commit under ``taskset -c 0,1`` with an empty HOME then exited 0 after 55 minutes
+(``make check`` 54), with 104.8 core-minutes, conv at tt in 198 s, and nothing else on the host.
+Both runs ended SIGNOFF OPEN for signoff/tac.toml (every row met, the compensation fault not
+caught) and SIGNOFF PASS for the three drawn blocks' configurations, with the same figures in every
+table. The two-core proof is met on this host. The circuit did not get cheaper: conv at tt took 490
+to 659 s on the host of attempts 1 to 3 before the comparator and bias were drawn, so this host runs
+the benches about 2.5 times as fast or more.
 
 .. list-table:: Core-minutes by bench, summed from the run folders (``make budget``)
    :header-rows: 1
@@ -301,101 +311,155 @@ attempt 2, at 149 minutes and 290 core-minutes.
      - Attempt 1
      - Attempt 2
      - Attempt 3
+     - 45d9948, 8 cores
+     - Attempt 4
    * - conv
      - 13
      - 128.3
      - 145.9
      - 138.5
+     - 47.6
+     - 43.5
    * - model
      - 3
      - 41.3
      - 36.3
      - 42.8
+     - 16.5
+     - 14.9
    * - window
      - 3
      - 24.2
      - 19.8
      - 29.2
+     - 8.1
+     - 8.1
    * - inl
      - 3
      - 15.8
      - 14.8
      - 21.2
+     - 7.8
+     - 6.5
    * - core
      - 3
      - 13.5
      - 9.8
      - 7.6
+     - 3.8
+     - 4.1
    * - settle
      - 3
      - 13.2
      - 13.3
      - 15.3
+     - 5.3
+     - 4.2
    * - discard
      - 3
      - 12.3
      - 14.9
      - 17.4
+     - 5.0
+     - 4.4
    * - abort
      - 3
      - 9.6
      - 6.9
      - 9.6
+     - 3.0
+     - 2.7
    * - rampstart
      - 3
      - 8.9
      - 8.2
      - 11.9
+     - 4.4
+     - 4.6
    * - tac
      - 4
      - 6.1
      - 5.6
      - 7.4
+     - 2.8
+     - 2.1
    * - flow
      - 1
      - 4.7
      - 3.6
      - 3.8
+     - 2.0
+     - 1.8
    * - steer
      - 4
      - 4.6
      - 3.8
      - 8.3
+     - 2.4
+     - 2.6
    * - gain
      - 30
      - 3.0
      - 3.2
      - 3.8
+     - 1.6
+     - 1.7
    * - idis
      - 6
      - 2.2
      - 1.7
      - 2.4
+     - 0.7
+     - 1.0
    * - startup
      - 3
      - 1.8
      - 1.7
      - 1.5
+     - 1.0
+     - 1.0
    * - stab
      - 6
      - 0.6
      - 0.6
      - 0.6
+     - 0.3
+     - 0.3
    * - ctrl
      - 2
      - 0.2
      - 0.1
      - 0.2
+     - 0.1
+     - 0.1
    * - noise
      - 1
      - 0.1
      - 0.1
      - 0.0
+     - 0.0
+     - 0.0
+   * - bias
+     - 3
+     - not run
+     - not run
+     - not run
+     - 1.1
+     - 1.2
+   * - comp
+     - 3
+     - not run
+     - not run
+     - not run
+     - 0.0
+     - 0.0
    * - total
-     - 94
+     - 100
      - 290.4
      - 290.3
      - 321.2
+     - 113.5
+     - 104.8
 
 The second pass took window from 24.2 to 19.8 core-minutes and core from 13.5 to 9.8, but the host
 ran slower through most of attempt 2. conv at tt took 490 s in its 9th to 17th minute (524 s in
