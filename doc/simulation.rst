@@ -296,7 +296,8 @@ Attempt 4 ran on another 8-core host, with the drawn comparator and bias generat
 configurations. A clean clone of commit 45d9948 run by ``.ci/run`` on all eight cores took 17
 minutes (``make check`` 17) and 113.5 core-minutes, and conv at tt took 229 s. A second clean clone
 of the same commit under ``taskset -c 0,1`` with an empty HOME then exited 0 after 55 minutes
-(``make check`` 54), with 104.8 core-minutes, conv at tt in 198 s, and nothing else on the host.
+(``make check`` 54), with 104.8 core-minutes and conv at tt in 198 s, while nothing else ran on
+the host but file edits and short reads of the first run's folders.
 Both runs ended SIGNOFF OPEN for signoff/tac.toml (every row met, the compensation fault not
 caught) and SIGNOFF PASS for the three drawn blocks' configurations, with the same figures in every
 table. The two-core proof is met on this host. The circuit did not get cheaper: conv at tt took 490
